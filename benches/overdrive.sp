@@ -1,0 +1,46 @@
+* Alfrec overdrive from zero
+.include $ROOT/cells/frontend.spice
+.include $ROOT/benches/models/inductor_q40.spice
+
+* 50 ohm source at the available power
+.param pin={pin_dbm}
+.param vsource={sqrt(8*50*1e-3*pow(10, pin/10))}
+Vsource src 0 sin(0 {vsource} 915e6)
+Rsource src ant 50
+Xseries ant rfin inductor_q40
+Cpad rfin 0 100f
+
+* front end, its load and the chip's pg input
+Xfe rfin rail pg 0 frontend
+Rload rail 0 1meg
+Cload rail 0 10p
+Cpg pg 0 20f
+
+* trapezoidal steps of 34 ps, as in the charge bench
+.options reltol=1e-3 method=trap
+
+* every node of a kit device, for the stress measurement
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.boost) v(xfe.xclamp.gate)
++ v(xfe.xclamp.lag) v(xfe.xclamp.level) v(xfe.xclamp.middle) v(xfe.xclamp.pull1)
++ v(xfe.xclamp.pull2) v(xfe.xclamp.pull3) v(xfe.xclamp.pull4) v(xfe.xcomp.first)
++ v(xfe.xcomp.mirror) v(xfe.xcomp.second) v(xfe.xcomp.tail) v(xfe.xdiv.lower1) v(xfe.xdiv.lower2)
++ v(xfe.xdiv.lower3) v(xfe.xdiv.pgb) v(xfe.xdiv.tap) v(xfe.xdiv.upper1) v(xfe.xdiv.upper2)
++ v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1) v(xfe.xmult.b2)
++ v(xfe.xmult.b3) v(xfe.xref.bump) v(xfe.xref.kick) v(xfe.xref.nsrc) v(xfe.xref.vbp)
++ v(xfe.xref.vgate)
+tran 137p 6u 0 34p
+wrdata overdrive.dat v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.boost) v(xfe.xclamp.gate)
++ v(xfe.xclamp.lag) v(xfe.xclamp.level) v(xfe.xclamp.middle) v(xfe.xclamp.pull1)
++ v(xfe.xclamp.pull2) v(xfe.xclamp.pull3) v(xfe.xclamp.pull4) v(xfe.xcomp.first)
++ v(xfe.xcomp.mirror) v(xfe.xcomp.second) v(xfe.xcomp.tail) v(xfe.xdiv.lower1) v(xfe.xdiv.lower2)
++ v(xfe.xdiv.lower3) v(xfe.xdiv.pgb) v(xfe.xdiv.tap) v(xfe.xdiv.upper1) v(xfe.xdiv.upper2)
++ v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1) v(xfe.xmult.b2)
++ v(xfe.xmult.b3) v(xfe.xref.bump) v(xfe.xref.kick) v(xfe.xref.nsrc) v(xfe.xref.vbp)
++ v(xfe.xref.vgate)
+.endc
+.end

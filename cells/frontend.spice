@@ -1,0 +1,9 @@
+* Alfrec front end
+.subckt frontend rfin rail pg vss
+Xmatch rfin vss lmatch
+Xmult rfin rail vss multiplier
+Xclamp rail vss clamp
+Xref rail vss vref vbn reference
+Xdiv rail vss vdiv pg divider
+Xcomp rail vss vdiv vref vbn pg comparator
+.ends frontend

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan of the front end was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below was shown with a concrete failing case. The table
+gives the case, its severity, the fix taken (or the reason for none) and the bench, test or run that
+covers it. Where that run belongs to later work, the entry says so, and the item is on the list of
+open items (signoff/pending).
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Efficiency at -10 dBm into 50 kohm at typical: diodes wide enough for a 0.45 V drop put more
+       capacitance on rfin than the L-match can absorb, so the match delivers far less than 80 %.
+     - serious
+     - The absolute condition at rfin replaces the plan's ratio rule. The diode width was swept
+       through the match first (20 to 400 um). No width reaches 15 %, and the row's record of
+       attempts starts from that sweep. The row stays open.
+     - ``make sweep-width``; the pce bench; the record of attempts in the design notes.
+   * - R2
+     - Clamp at slow, 0 C: a 3 V onset leaves no room below 3.3 V at 1 mA, and a stack biased at a
+       few hundred nA cannot charge the shunt gate when +10 dBm turns on.
+     - serious
+     - Two long-L stack devices, a 2000 um shunt and a gate boost that fires on a fast rail slope.
+       The boost is an addition to the plan's clamp, made because the plain stack overshot to
+       4.5 V on a 3 mA step.
+     - clampiv (DC sweep, 100 nA to 3 mA) and clampleak at every corner; overdrive and overstep at
+       every corner.
+   * - R3
+     - Reference start-up with a 10 us rail ramp: 40 nA through megohms of rppd takes longer than
+       the rail takes to reach 1.25 V.
+     - serious
+     - A 150 nA vref branch on minimum-width rppd, under 50 fF on vref, a slow-ramp and a fast-ramp
+       start-up kick.
+     - refstart at 10 us and 1 ms ramps, every corner.
+   * - R4
+     - One whole sign-off run over its CPU budget.
+     - serious
+     - One charge run was timed at ss before sizing (23 CPU-minutes as first set up). The RF benches
+       now use trapezoidal integration with a 34 ps step, and the short RF benches keep only the
+       window that their figure needs.
+     - The run-time record in the design notes and the durations of each sign-off run.
+   * - R5
+     - pg held near two thirds of a rail below 0.6 V reads as asserted, so a dead comparator passes.
+     - serious
+     - pg counts as asserted only with the rail at 0.9 V or more. An early assertion counts at
+       0.9 V, which fails pg_rise, and a missing release leaves no hysteresis figure.
+     - tests/test_pgthresh.py and tests/test_charge.py (pg at 0.6 times the rail from 0 V). The
+       charge run with the comparator output cut is a planted fault of later work.
+   * - R6
+     - Model agreement at -10 dBm into 1 Mohm, where the clamp hides errors in V0 and R0.
+     - moderate
+     - The model takes the clamp's I-V from its own block run and is also compared at two unclamped
+       points.
+     - Later work (the model and its fault).
+   * - R7
+     - At +10 dBm the first pump node swings below the substrate, which forward-biases the n-well,
+       and the conducting diodes drive the vertical PNP. The kit's models hold neither path.
+     - moderate
+     - The overdrive, overstep and pce benches print both currents as estimates with the lowest
+       well voltage. The substrate ring of the first stage belongs to the layout.
+     - overdrive, overstep and pce (sub_well and sub_pnp figures); the layout is later work.
+   * - R8
+     - A plain L-C break at the shunt gate puts the gate load on one side only.
+     - moderate
+     - A two-injection probe at the gate, with a step in iclamp as a cross-check.
+     - Later work (clampstab).
+   * - R9
+     - The multiplier presents about 11 kohm at 1 Mohm, not the 2 kohm of the efficiency point,
+       which takes 2.7 dB from the sensitivity margin.
+     - moderate
+     - The budget holds a load-mismatch line. The multiplier's own capacitance fixes the series
+       inductor, so one match serves both loads, and the rail rows keep their margin.
+     - charge at every corner; charge at ss and -11.5 dBm, recorded in the design notes.
+
+Second review
+-------------
+
+A second reading of the plan gave three more cases. Each was run on the shortest bench that shows
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The n-well to substrate capacitance of the pump nodes was in no simulated netlist, so the
+       diode sweep and the match missed about 0.12 pF at rfin.
+     - serious
+     - Each well's junction (24 fF from the kit's n-well junction figures) is a wire load on its
+       node in the multiplier and in the width sweep. The extracted core must not count it twice.
+     - Every RF bench; ``make sweep-width``.
+   * - S2
+     - A false power-good during a real charge: a reference that lags while vdiv is above it gives
+       pg at a 1.1 V rail, and the first assertion was taken as t_pg.
+     - serious
+     - t_pg is the start of the assertion that lasts to the end of the run, and there is no
+       figure if any assertion began below a 1.25 V rail. The comparator holds its first stage
+       low until the bias is up.
+     - tests/test_charge.py; charge at every corner.
+   * - S3
+     - The clamp was tested only from 0 V. From a rail charged at -10 dBm a step to +10 dBm finds
+       the shunt gate low, and the rail passes 3.3 V.
+     - serious
+     - The overstep bench steps +10 dBm onto a charged rail, held by the project's rows
+       clamp_step_p10dbm (3.3 V) and stress_step_p10dbm (3.6 V). The first clamp reached 3.72 V at
+       ss, so the clamp was reworked.
+     - overstep at every corner.

@@ -1,0 +1,208 @@
+"""Device stress and substrate estimate tests"""
+
+import math
+import os
+
+import numpy as np
+from scipy import optimize
+import pytest
+
+from alfrec import stress
+from alfrec.waveform import MeasurementError
+
+DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "stress")
+TIME = np.arange(20) * 1e-7
+NODES = ("rail", "rfin", "xfe.xmult.a1", "big")
+
+# well and emitter geometry of the deck's two diodes, worked by hand from the rule in the module
+# xd1: w 4u, l 0.5u, ng 2 gives fingers of 2 um and 2*0.5 + 3*0.34 = 2.02 um of active length
+XD1_GEOMETRY = (5.0 * 4.02, 2 * (5.0 + 4.02))
+XD1_SOURCE = 2 * 2.0 * 0.34
+# xd2: w 10u, l 1u, ng 1, m 2 gives 1 + 2*0.34 = 1.68 um of active length, twice
+XD2_GEOMETRY = (2 * 13.0 * 3.68, 2 * 2 * (13.0 + 3.68))
+XD2_SOURCE = 2 * 10.0 * 0.34
+THERMAL_27C = 8.617333262e-5 * 300.15
+
+
+@pytest.fixture
+def deck(monkeypatch):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must name the kit for the junction figures"
+    monkeypatch.setenv("SIGNOFF_DIR", DECK)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+
+
+def waveforms(wrdata, events, drop=()):
+    """Node voltages that are zero but at the given samples."""
+    columns = {node: np.zeros_like(TIME) for node in NODES}
+    columns["big"] += 10.0
+    for sample, values in events.items():
+        for node, value in values.items():
+            columns[node][sample] = value
+    return wrdata(TIME, {f"v({node})": columns[node] for node in NODES if node not in drop})
+
+
+def test_netlist_flattens_through_two_levels():
+    netlist = stress.Netlist(None)
+    stress.read_netlist(os.path.join(DECK, "run.sp"), netlist, DECK)
+    devices = {device.path: device for device in stress.flatten(netlist)}
+    assert sorted(devices) == ["xfe.xcap", "xfe.xmult.mn1", "xfe.xmult.xd1",
+                               "xfe.xmult.xd2", "xfe.xmult.xr1"]
+    assert devices["xfe.xmult.xd1"].nodes == ["xfe.xmult.a1", "xfe.xmult.a1", "rfin",
+                                             "xfe.xmult.a1"]
+    assert devices["xfe.xmult.xd1"].params["w"] == pytest.approx(4e-6)
+    assert devices["xfe.xmult.xd2"].params == pytest.approx(
+        {"w": 10e-6, "l": 1e-6, "ng": 1, "m": 2})
+    assert devices["xfe.xmult.mn1"].nodes == ["rail", "rfin", "0", "0"]
+    assert devices["xfe.xmult.xr1"].terminals == ("end1", "end2", "body")
+    assert devices["xfe.xcap"].nodes == ["rail", "0"]
+
+
+@pytest.mark.parametrize("events, device, instant", [
+    # xd2 across rail and a1 at 3.8 V, xd1 across rfin and a1 at 3.5 V
+    ({5: {"rail": 3.0, "xfe.xmult.a1": -0.8},
+      12: {"rfin": 3.3, "xfe.xmult.a1": -0.2, "rail": 2.0}}, "xfe.xmult.xd2", 0.5),
+    # the same with the two swapped
+    ({5: {"rail": 3.0, "xfe.xmult.a1": -0.5},
+      12: {"rfin": 3.3, "xfe.xmult.a1": -0.5, "rail": 2.0}}, "xfe.xmult.xd1", 1.2),
+])
+def test_worst_terminal_pair_in_both_orders(deck, wrdata, measure, events, device, instant):
+    figures, output = measure(stress, [waveforms(wrdata, events)])
+    assert figures["vrail_max"] == pytest.approx(3.0)
+    assert figures["vdev_max"] == pytest.approx(3.8)
+    assert f"across d and s of {device} (sg13_hv_pmos) at {instant:.4f} us" in output
+
+
+def test_parasitic_and_bench_parts_are_not_devices(deck, wrdata, measure):
+    # big sits 10 V from ground on a bench resistor, and xfe.xmult.wire has no column
+    figures, output = measure(stress, [waveforms(wrdata, {3: {"rfin": 1.0}})])
+    assert figures["vdev_max"] == pytest.approx(1.0)
+    assert "cparasitic" not in output
+
+
+def test_missing_node_fails(deck, wrdata):
+    path = waveforms(wrdata, {}, drop=("xfe.xmult.a1",))
+    with pytest.raises(MeasurementError, match="no column for node xfe.xmult.a1"):
+        stress.main([path])
+
+
+def test_estimates_only_needs_only_the_wells(deck, wrdata, measure):
+    figures, _ = measure(stress, [waveforms(wrdata, {}, drop=("big",)), "--estimates-only"])
+    assert set(figures) == {"sub_well_v_min", "sub_well_ua_est", "sub_pnp_v_max", "sub_pnp_ua_est"}
+
+
+def series_current(saturation, resistance, forward, scale):
+    def balance(current):
+        return saturation * math.expm1((forward - current * resistance) / scale) - current
+    return optimize.brentq(balance, 0.0, forward / resistance)
+
+
+def well_current(area, perimeter, forward):
+    # kit dsub_mod rs 5e5 over area, dsubedge0_mod rs 10e3 over perimeter
+    scale = 1.01 * THERMAL_27C
+    return 1e6 * (series_current(4.052e-18 * area, 5e5 / area, forward, scale)
+                  + series_current(17.26e-18 * perimeter, 10e3 / perimeter, forward, scale))
+
+
+@pytest.mark.parametrize("a1, rail, lowest, current", [
+    (-0.6, -0.5, -0.6, well_current(*XD1_GEOMETRY, 0.6)),
+    (-0.5, -0.6, -0.6, well_current(*XD2_GEOMETRY, 0.6)),
+    # lowest well on xd1, largest current from the larger well of xd2
+    (-0.52, -0.5, -0.52, well_current(*XD2_GEOMETRY, 0.5)),
+    # a hard forward bias, where the series resistance holds the current to microamps
+    (-1.0, -0.5, -1.0, well_current(*XD1_GEOMETRY, 1.0)),
+])
+def test_well_estimates_in_both_orders(deck, wrdata, measure, a1, rail, lowest, current):
+    events = {4: {"xfe.xmult.a1": a1}, 9: {"rail": rail}}
+    figures, _ = measure(stress, [waveforms(wrdata, events)])
+    assert figures["sub_well_v_min"] == pytest.approx(lowest)
+    assert figures["sub_well_ua_est"] == pytest.approx(current, rel=1e-4)
+
+
+def pnp_current(area, forward):
+    return 1.660e-19 * area * math.expm1(forward / (1.015 * THERMAL_27C)) * 1e6
+
+
+@pytest.mark.parametrize("rfin, a1, device, current", [
+    (0.7, 0.65, "xfe.xmult.xd1", pnp_current(XD1_SOURCE, 0.7)),
+    (0.65, 0.7, "xfe.xmult.xd2", pnp_current(XD2_SOURCE, 0.7)),
+])
+def test_pnp_estimates_in_both_orders(deck, wrdata, measure, rfin, a1, device, current):
+    # xd1's source is rfin above its well a1, xd2's source is a1 above its well at the rail
+    events = {3: {"rfin": rfin}, 8: {"xfe.xmult.a1": a1}}
+    figures, output = measure(stress, [waveforms(wrdata, events)])
+    assert figures["sub_pnp_v_max"] == pytest.approx(0.7)
+    assert figures["sub_pnp_ua_est"] == pytest.approx(current, rel=1e-4)
+    assert f"largest PNP current in {device}" in output
+
+
+def test_well_saturation_follows_ngspice():
+    # ngspice 45 with dsub_mod, area 1000, at 0.25 V: 7.2892e-9 A at 70 C and 1.5957e-12 A
+    # at 0 C, each with 0.25 pA through gmin, and isr and ik taken out of the model
+    kit = stress.kit_figures(os.environ["PDK_ROOT"])
+    for celsius, measured in ((70, 7.289219e-9), (0, 1.595657e-12)):
+        thermal = 8.617333262e-5 * (celsius + 273.15)
+        current = (stress.diode_saturation(4.052e-18 * 1000, celsius, kit)
+                   * math.expm1(0.25 / (1.01 * thermal)))
+        assert current + 0.25e-12 == pytest.approx(measured, rel=2e-4)
+
+
+def test_hot_die_raises_the_estimate(deck, wrdata, measure, monkeypatch):
+    path = waveforms(wrdata, {4: {"xfe.xmult.a1": -0.5}})
+    cold, _ = measure(stress, [path])
+    monkeypatch.setenv("SIGNOFF_TEMP", "70")
+    hot, _ = measure(stress, [path])
+    assert hot["sub_well_ua_est"] > 10 * cold["sub_well_ua_est"]
+
+
+def test_kit_model_files_are_not_the_netlist(deck, tmp_path, wrdata, measure):
+    # a header that pulls in the kit's MOS models, which define sg13_hv_pmos as a subcircuit
+    models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    netlist = tmp_path / "run.sp"
+    netlist.write_text(
+        "deck with the kit's models\n"
+        f".lib {models}/cornerMOShv.lib mos_tt\n"
+        f".include {models}/sg13g2_moshv_mod.lib\n"
+        ".include sg13g2_hbt_mod.lib\n"
+        f".include {DECK}/cells.spice\n"
+        "XFE rfin rail 0 front wd=2u\n.end\n"
+    )
+    path = waveforms(wrdata, {5: {"rail": 3.0, "xfe.xmult.a1": -0.8}})
+    figures, output = measure(stress, [path, "--netlist", netlist])
+    assert "5 kit devices" in output
+    assert figures["vdev_max"] == pytest.approx(3.8)
+
+
+def test_missing_include_fails(deck, tmp_path, wrdata):
+    netlist = tmp_path / "run.sp"
+    netlist.write_text("deck with a lost include\n.include nowhere.spice\n.end\n")
+    with pytest.raises(MeasurementError, match="nowhere.spice not found"):
+        stress.main([waveforms(wrdata, {}), "--netlist", str(netlist)])
+
+
+def test_deck_without_kit_devices_fails(deck, tmp_path, wrdata):
+    netlist = tmp_path / "run.sp"
+    netlist.write_text("deck of plain parts\nR1 rail 0 1k\n.end\n")
+    with pytest.raises(MeasurementError, match="no kit device"):
+        stress.main([waveforms(wrdata, {}), "--netlist", str(netlist)])
+
+
+def test_kit_without_models_fails(deck, tmp_path, wrdata, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(MeasurementError, match="not found"):
+        stress.main([waveforms(wrdata, {})])
+
+
+def test_command_line_and_failures(wrdata, command, tmp_path):
+    waveforms(wrdata, {5: {"rail": 3.0, "xfe.xmult.a1": -0.8}})
+    environment = {"SIGNOFF_DIR": DECK, "SIGNOFF_TEMP": "27"}
+    status, figures, _, _ = command("stress", [tmp_path / "run.dat"], environment)
+    assert status == 0 and figures["vdev_max"] == pytest.approx(3.8)
+
+    text = (tmp_path / "run.dat").read_text()
+    (tmp_path / "cut.dat").write_text(text[: len(text) // 2])
+    (tmp_path / "garbled.dat").write_text(text.replace("v(rail)", "v(rail"))
+    (tmp_path / "empty.dat").write_text("")
+    for name in ("cut.dat", "garbled.dat", "empty.dat"):
+        print(f"checking that {name} fails")
+        status, figures, _, error = command("stress", [tmp_path / name], environment)
+        assert status != 0 and "error" in error and not figures
