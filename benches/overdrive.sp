@@ -26,7 +26,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.boost) v(xfe.xclamp.gate)
-+ v(xfe.xclamp.lag) v(xfe.xclamp.level) v(xfe.xclamp.middle) v(xfe.xclamp.pull1)
++ v(xfe.xclamp.hold) v(xfe.xclamp.lag) v(xfe.xclamp.level) v(xfe.xclamp.middle) v(xfe.xclamp.pull1)
 + v(xfe.xclamp.pull2) v(xfe.xclamp.pull3) v(xfe.xclamp.pull4) v(xfe.xcomp.first)
 + v(xfe.xcomp.mirror) v(xfe.xcomp.second) v(xfe.xcomp.tail) v(xfe.xdiv.lower1) v(xfe.xdiv.lower2)
 + v(xfe.xdiv.lower3) v(xfe.xdiv.pgb) v(xfe.xdiv.tap) v(xfe.xdiv.upper1) v(xfe.xdiv.upper2)
@@ -35,7 +35,7 @@ save v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.boost
 + v(xfe.xref.vgate)
 tran 137p 6u 0 34p
 wrdata overdrive.dat v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.boost) v(xfe.xclamp.gate)
-+ v(xfe.xclamp.lag) v(xfe.xclamp.level) v(xfe.xclamp.middle) v(xfe.xclamp.pull1)
++ v(xfe.xclamp.hold) v(xfe.xclamp.lag) v(xfe.xclamp.level) v(xfe.xclamp.middle) v(xfe.xclamp.pull1)
 + v(xfe.xclamp.pull2) v(xfe.xclamp.pull3) v(xfe.xclamp.pull4) v(xfe.xcomp.first)
 + v(xfe.xcomp.mirror) v(xfe.xcomp.second) v(xfe.xcomp.tail) v(xfe.xdiv.lower1) v(xfe.xdiv.lower2)
 + v(xfe.xdiv.lower3) v(xfe.xdiv.pgb) v(xfe.xdiv.tap) v(xfe.xdiv.upper1) v(xfe.xdiv.upper2)

@@ -86,5 +86,41 @@ One charge run (45 us at -10 dBm, one thread) at ss, as first set up (gear integ
 
 Gear loses charge every RF cycle, and the error builds up over the charge. The RF benches therefore
 use trapezoidal integration, reltol 1e-3 and a 34 ps largest step (32 points a cycle).
+With these settings one 45 us charge run at ss took about 14 minutes on one core, and one at tt
+about 12 (wall-clock times of `signoff sim` with other runs on the machine). That is three times
+the plan's 4-minute budget, so the charge runs dominate a whole sign-off run. The pce (8 us),
+overdrive (6 us) and overstep (8 us) runs take 2 to 4 minutes each.
+
+## Sensitivity margin at the slow corner (design review R9)
+
+The charge bench at ss (0 C, res and cap wcs), schematic, with the clamp of the first cut
+(`signoff sim signoff/alfrec.toml charge --corner ss --at pin_dbm=...`):
+
+| input (dBm) | vrail (V) | t_settle (us) | t_pg (us) |
+|---|---|---|---|
+| -10 | 2.738 | 19.8 | 12.2 |
+| -11.5 | 2.552 | 25.4 | 12.7 |
+| -14 | 1.295 | 30.5 | none |
+
+The rail keeps 1.8 V with the plan's 1.5 dB of margin. At -14 dBm the multiplier leaves its
+conducting region and the rail falls steeply, so the stretch row is missed, as the plan expected.
+At ff (70 C, bcs) the same runs gave 2.208 V at -10 dBm, held by the clamp, and 1.518 V at -14 dBm.
 
 ## Design failures
+
+Each entry gives what was seen, its cause and the fix.
+
+| block | what was seen | cause | fix |
+|---|---|---|---|
+| reference | A run stopped with "timestep too small" at mismatch sample 6, rail near 0.72 V. | A sharp regenerative start-up event when the kick engaged. | The start-up was redesigned. No stop in 120 pgthresh and 60 refstart samples since. |
+| reference | The reference did not start within a 10 us rail ramp. | The kick node could not follow the rail through the leaker's large gate capacitance. | A separate fast-start node, coupled to the rail by a small cmim. |
+| reference | vref read 6 to 8 % high while the rail ramped. | A leaker gate on a bias node injected the rail's slope through its gate-to-well capacitance, and the PMOS gate node's capacitance to vss drew extra current. | The leaker gate goes to vss, and a 3.5 um cmim from the rail to the top of R1 cancels the slope current to about 1 %. |
+| reference | A device saw about 4.8 V on a 100 V/us rail edge. | The leaker drew its channel charge from the kick node, which fell to -1.5 V. | A cmim from the rail to the kick node. The worst voltage is now 3.315 V. |
+| comparator | pg asserted at ss from a 1.0 V rail. | Current pushed into the NMOS bias node biased the comparator while vref was still low. | The start-up kicks the PMOS gates instead, which brings vref up before the comparator can decide. |
+| comparator | pg floated high on a 1 to 2 us rail ramp. | Before the bias was up, the second-stage PMOS gate capacitance pulled the first-stage output up with the rail. | A 73 fF cmim from that output to vss holds pg low until the input pair has a valid vref. |
+| clamp | A 3 mA step overshot to 4.5 V (tt) and 5 V (ss). | A stack biased at tens of nA charges the 7 pF shunt gate over microseconds. A plain rail-to-gate capacitor would turn the shunt on during the -10 dBm charge. | A slope-triggered PMOS boost with a two-diode level shift onto the shunt gate. |
+| clamp | The DC sweep returned 2.81 V at 1 mA, ss, where the rail is 3.11 V, with no error. | Stepping with op failed to converge and fell back to a transient operating point whose gate had not settled. | A dc sweep in small steps from zero current. |
+| clamp | With +10 dBm arriving on a rail charged at -10 dBm, the rail reached 3.72 V at ss (overstep, schematic). | The boost fires only after the rail outruns its lag node by a PMOS threshold, and the stack alone holds the shunt gate at 0.68 V. | See the clamp rework below. |
+| measurements | The first substrate estimate gave 55 A of well current at -1.03 V (overstep, ss). | An ideal diode law far into forward bias. | The estimate now solves the kit junction's law behind its series resistance (rs of dsub_mod and dsubedge0_mod, re of pnpMPA_mod). |
+| charge bench | A charge run at ss took 23 CPU-minutes, and a looser tolerance moved the rail by 20 % or more. | Gear integration loses charge every RF cycle, and the error builds up over the charge. | Trapezoidal integration, reltol 1e-3 and a 34 ps largest step (run-time table above). |
+| pce bench | The first product pce run gave 9.4 % where the sweep gave 12.2 % for the same diodes. | The multiplier's 20 fF rfin wire load detuned the match designed without it. | The series inductor went from 66 nH to 59 nH (11.9 % in a scratch L sweep of 58 to 67 nH), and the run was lengthened to 8 us so that its window is settled. |
