@@ -31,9 +31,11 @@ Plan review
      - Clamp at slow, 0 C: a 3 V onset leaves no room below 3.3 V at 1 mA, and a stack biased at a
        few hundred nA cannot charge the shunt gate when +10 dBm turns on.
      - serious
-     - Two long-L stack devices, a 2000 um shunt and a gate boost that fires on a fast rail slope.
-       The boost is an addition to the plan's clamp, made because the plain stack overshot to
-       4.5 V on a 3 mA step.
+     - Two long-L stack devices and a 2000 um shunt, with three additions to the plan's clamp for
+       the turn-on transient: a 1.6 pF rail-to-gate cmim, a gate hold that keeps it from stopping
+       a charge from zero, and a gate boost that fires on a fast rail slope. The plain stack
+       overshot to 4.5 V on a 3 mA step. The onset at ff is 2.0 V, below the plan's 2.2 V aim;
+       leakage at 1.8 V is 153 nA there, inside the specification's 200 nA.
      - clampiv (DC sweep, 100 nA to 3 mA) and clampleak at every corner; overdrive and overstep at
        every corner.
    * - R3
@@ -119,5 +121,5 @@ it.
      - serious
      - The overstep bench steps +10 dBm onto a charged rail, held by the project's rows
        clamp_step_p10dbm (3.3 V) and stress_step_p10dbm (3.6 V). The first clamp reached 3.72 V at
-       ss, so the clamp was reworked.
+       ss. The rail-to-gate cmim and its gate hold bring the step to 3.01 V at ss.
      - overstep at every corner.

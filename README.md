@@ -20,14 +20,39 @@ The front end runs from its own rail and has no supply pin.
 
 ## Results
 
-The schematic figures below are from `make test` (the whole sign-off run) at the corners of the
-specification: tt (27 C), ss (0 C, res and cap wcs) and ff (70 C, res and cap bcs). Every figure is
-a transistor-level schematic run with junction areas from the kit and estimated wire loads. No
-figure is extracted or from the model yet. The worst corner is given.
+The figures below are from one whole sign-off run (`make test`, as CI runs it) at the corners of
+the specification: tt (27 C), ss (0 C, res and cap wcs) and ff (70 C, res and cap bcs). Every
+figure is a transistor-level schematic run with junction areas from the kit and estimated wire
+loads. No figure is extracted or from the model yet. The worst corner is given. The sign-off tool
+prints rail_m14dbm as not measured, because its locked row names no reason for the corners' vdd,
+so its figure here is from `signoff sim` of the charge bench at ss and -14 dBm with the first clamp.
 
 | row | limit | figure | worst corner | status |
 |---|---|---|---|---|
-RESULTS_TABLE
+| rail_m10dbm | at least 1.8 V | 2.210 V | ff | met |
+| settle_m10dbm | at most 30 us | 13.6 us | ss | met |
+| main_tt | at most 30 us (t_pg) | 9.07 us | tt | met |
+| main | at most 30 us (t_pg) | 12.2 us | ss | met |
+| pce_m10dbm | at least 15 % | 12.2 % | tt | open |
+| clamp_p10dbm | at most 3.3 V | 2.637 V | ss | met |
+| stress_p10dbm | at most 3.6 V | 2.637 V | ss | met |
+| pg_rise | 1.25 to 1.75 V | 1.578 V | ss | met |
+| pg_hyst | at least 100 mV | 173 mV | ff | met |
+| pg_rise_mc (40 samples, ss) | 1.25 to 1.75 V | 1.521 to 1.623 V | ss | met |
+| pg_hyst_mc (40 samples, ss) | at least 100 mV | 195 mV | ss | met |
+| iq_2v0 | at most 700 nA | 387 nA | tt | met |
+| clamp_leak | at most 200 nA | 153 nA | ff | met |
+| ref_startup | at most 1.25 V | 0.899 V | ss, 1 ms ramp | met |
+| clamp_step_p10dbm (project) | at most 3.3 V | 3.014 V | ss | met |
+| stress_step_p10dbm (project) | at most 3.6 V | 3.014 V | ss | met |
+| model_agreement | at most 10 % | not built |  | open |
+| clamp_stability | at least 45 deg | not built |  | open |
+| rail_m14dbm (stretch) | at least 1.8 V | 1.295 V | ss | missed |
+| pce_m8dbm (stretch) | at least 25 % | 16.6 % | tt | missed |
+
+![Rail and pg at -10 dBm, tt](doc/plots/charge_tt.png)
+
+The plot is drawn by doc/plots/plot_charge.py from the charge run at tt of that sign-off run (`make plots` redraws it after `make demo`).
 
 Rows marked open are on signoff/pending with their reason. The efficiency row is missed after
 three recorded attempts (see doc/design_notes.md). The drawn and extracted core, the model, the
@@ -77,7 +102,7 @@ open items (signoff/pending), and SIGNOFF FAIL means that something else failed.
 |---|---|---|
 | lmatch | rfin vss | the shunt cmim of the L-match (74 fF) |
 | multiplier | rfin rail vss | four stages of two 50/0.5 um sg13_hv_pmos diodes, 4 pF coupling and storage cmim |
-| clamp | rail vss | two long diode-connected sg13_hv_nmos on the gate of a 2000/0.6 um shunt, with a slope-triggered gate boost |
+| clamp | rail vss | two long diode-connected sg13_hv_nmos on the gate of a 2000/0.6 um shunt, with a rail-to-gate cmim, a gate hold for the charge from zero and a slope-triggered gate boost |
 | reference | rail vss vref vbn | beta multiplier in weak inversion on rppd with start-up, vref = Vgs + I R near 0.85 V |
 | divider | rail vss vdiv pg | 20 Mohm rhigh divider, tap 4/7, a switched leg for hysteresis |
 | comparator | rail vss vdiv vref vbn pg | NMOS-input stage, second stage and inverter, pg a rail-to-vss level |

@@ -106,6 +106,38 @@ The rail keeps 1.8 V with the plan's 1.5 dB of margin. At -14 dBm the multiplier
 conducting region and the rail falls steeply, so the stretch row is missed, as the plan expected.
 At ff (70 C, bcs) the same runs gave 2.208 V at -10 dBm, held by the clamp, and 1.518 V at -14 dBm.
 
+## Shunt clamp
+
+The clamp is the plan's stack of two diode-connected sg13_hv_nmos (0.5/30 um) on the gate of a
+2000/0.6 um shunt, with 15 Mohm of rhigh from the gate to vss. Three additions serve the turn-on
+transient. A 1.6 pF rail-to-gate cmim gives the gate about half of any fast rail change. A hold
+device keeps the gate at vss during a charge from zero until the rail reaches 1.3 to 1.7 V. A
+slope-triggered PMOS boost lifts the gate when +10 dBm arrives on a discharged rail. DC figures
+from the clampiv and clampleak benches (`signoff sim`, schematic):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| rail at 100 nA (V) | 2.192 | 2.502 | 1.746 |
+| rail at 1 uA, onset (V) | 2.379 | 2.657 | 2.006 |
+| rail at 1 mA (V) | 2.896 | 3.108 | 2.663 |
+| rail at 3 mA (V) | 3.029 | 3.230 | 2.818 |
+| leakage at 1.8 V (nA) | 10.5 | 5.3 | 152.6 |
+
+The onset at ff is 2.0 V, below the plan's 2.2 V aim. A higher ff onset would push the ss rail at
+3 mA past 3.3 V, because the onset spreads about 0.65 V from ss, 0 C to ff, 70 C. The
+specification's leakage limit (200 nA at 1.8 V) still holds at ff. The clamp draws 21.9 nA at
+2.0 V, tt. Front-end runs with this clamp (`signoff sim`, schematic):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| overdrive, highest rail (V) | 2.441 | 2.637 | 2.209 |
+| overstep, highest rail (V) | 2.812 | 3.014 | 2.568 |
+| overstep, largest device voltage (V) | 2.812 | 3.014 | 2.591 |
+
+After a fast start from 0 V at +10 dBm the boost holds the rail at 1.8 to 2.4 V for some
+microseconds, until its lag node catches up. The loop's phase margin with the coupling cmim in
+place is not shown yet, because the clampstab bench is later work.
+
 ## Design failures
 
 Each entry gives what was seen, its cause and the fix.
@@ -120,7 +152,11 @@ Each entry gives what was seen, its cause and the fix.
 | comparator | pg floated high on a 1 to 2 us rail ramp. | Before the bias was up, the second-stage PMOS gate capacitance pulled the first-stage output up with the rail. | A 73 fF cmim from that output to vss holds pg low until the input pair has a valid vref. |
 | clamp | A 3 mA step overshot to 4.5 V (tt) and 5 V (ss). | A stack biased at tens of nA charges the 7 pF shunt gate over microseconds. A plain rail-to-gate capacitor would turn the shunt on during the -10 dBm charge. | A slope-triggered PMOS boost with a two-diode level shift onto the shunt gate. |
 | clamp | The DC sweep returned 2.81 V at 1 mA, ss, where the rail is 3.11 V, with no error. | Stepping with op failed to converge and fell back to a transient operating point whose gate had not settled. | A dc sweep in small steps from zero current. |
-| clamp | With +10 dBm arriving on a rail charged at -10 dBm, the rail reached 3.72 V at ss (overstep, schematic). | The boost fires only after the rail outruns its lag node by a PMOS threshold, and the stack alone holds the shunt gate at 0.68 V. | See the clamp rework below. |
+| clamp | With +10 dBm arriving on a rail charged at -10 dBm, the rail reached 3.72 V at ss (overstep, schematic). | The boost fires only after the rail outruns its lag node by a PMOS threshold, and the stack moves the gate with a time constant near 100 us. | A 1.6 pF rail-to-gate cmim, which with the shunt's Cgd gives the gate about half of a fast rail change, the slope of its DC curve. The step now peaks at 3.01 V at ss. |
+| clamp | A 5.4 pF rail-to-gate cmim alone fixed the step (2.83 V at ss) but stalled a charge from zero at 0.8 to 1.1 V. | The coupling lifted the gate by half the rail while the stack's DC gate was still near 0 V. | A gate hold (XMH) powered from the rail through 0.22 pF (XCH), released by the stack's middle node (XMI) at a 1.3 to 1.7 V rail. |
+| clamp | With a weaker hold (XCH 50 fF) the rail stalled near 0.8 V for microseconds. | XMH was too weak at a low rail. | XCH 0.22 pF and XMH 10/1 um. |
+| clamp | With a 0.5/10 um release device, +10 dBm from 0 V at ss released the hold only at 3.1 V, and the rail peaked at 3.28 V. | XMI must sink XCH's current at about 17 V/us. | XMI 2/2 um, with the slope boost kept. |
+| clamp | With the hold released at 2.0 to 2.2 V and 2.4 pF of coupling, -10 dBm at ff overshot to 2.64 V and crept down at 3 mV/us (t_settle 37.2 us). | The gate started well below its DC curve and the coupling was larger than the DC slope. | The earlier release and XCC cut to 1.6 pF. ff then settles in 6.7 us. |
 | measurements | The first substrate estimate gave 55 A of well current at -1.03 V (overstep, ss). | An ideal diode law far into forward bias. | The estimate now solves the kit junction's law behind its series resistance (rs of dsub_mod and dsubedge0_mod, re of pnpMPA_mod). |
 | charge bench | A charge run at ss took 23 CPU-minutes, and a looser tolerance moved the rail by 20 % or more. | Gear integration loses charge every RF cycle, and the error builds up over the charge. | Trapezoidal integration, reltol 1e-3 and a 34 ps largest step (run-time table above). |
 | pce bench | The first product pce run gave 9.4 % where the sweep gave 12.2 % for the same diodes. | The multiplier's 20 fF rfin wire load detuned the match designed without it. | The series inductor went from 66 nH to 59 nH (11.9 % in a scratch L sweep of 58 to 67 nH), and the run was lengthened to 8 us so that its window is settled. |
