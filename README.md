@@ -55,7 +55,7 @@ so its figure here is from `signoff sim` of the charge bench at ss and -14 dBm w
 The plot is drawn by doc/plots/plot_charge.py from the charge run at tt of that sign-off run (`make plots` redraws it after `make demo`).
 
 Rows marked open are on signoff/pending with their reason. The efficiency row is missed after
-three recorded attempts (see doc/design_notes.md). The drawn and extracted core, the model, the
+three recorded attempts (Alfrec design notes, Record of attempts). The drawn and extracted core, the model, the
 planted faults, the clamp's loop stability and the datasheet are later work.
 
 ## Use
