@@ -34,10 +34,11 @@ Plan review
      - Two long-L stack devices and a 2000 um shunt, with three additions to the plan's clamp for
        the turn-on transient: a 1.6 pF rail-to-gate cmim, a gate hold that keeps it from stopping
        a charge from zero, and a gate boost that fires on a fast rail slope. The plain stack
-       overshot to 4.5 V on a 3 mA step. The onset at ff is 2.0 V, below the plan's 2.2 V aim;
-       leakage at 1.8 V is 153 nA there, inside the specification's 200 nA.
-     - clampiv (DC sweep, 100 nA to 3 mA) and clampleak at every corner; overdrive and overstep at
-       every corner.
+       overshot to 4.5 V on a 3 mA step. The onset at ff is 2.0 V, below the plan's 2.2 V aim,
+       and leakage at 1.8 V is 153 nA there, inside the specification's 200 nA.
+     - clampleak, overdrive and overstep at every corner. The clampiv DC sweep (100 nA to 3 mA)
+       was run with signoff sim at every corner. The whole sign-off skips it, because no row reads
+       its figures.
    * - R3
      - Reference start-up with a 10 us rail ramp: 40 nA through megohms of rppd takes longer than
        the rail takes to reach 1.25 V.

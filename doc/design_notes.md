@@ -150,7 +150,7 @@ Each entry gives what was seen, its cause and the fix.
 | reference | A device saw about 4.8 V on a 100 V/us rail edge. | The leaker drew its channel charge from the kick node, which fell to -1.5 V. | A cmim from the rail to the kick node. The worst voltage is now 3.315 V. |
 | comparator | pg asserted at ss from a 1.0 V rail. | Current pushed into the NMOS bias node biased the comparator while vref was still low. | The start-up kicks the PMOS gates instead, which brings vref up before the comparator can decide. |
 | comparator | pg floated high on a 1 to 2 us rail ramp. | Before the bias was up, the second-stage PMOS gate capacitance pulled the first-stage output up with the rail. | A 73 fF cmim from that output to vss holds pg low until the input pair has a valid vref. |
-| clamp | A 3 mA step overshot to 4.5 V (tt) and 5 V (ss). | A stack biased at tens of nA charges the 7 pF shunt gate over microseconds. A plain rail-to-gate capacitor would turn the shunt on during the -10 dBm charge. | A slope-triggered PMOS boost with a two-diode level shift onto the shunt gate. |
+| clamp | A 3 mA step overshot to 4.5 V (tt) and 5 V (ss). | A stack biased at tens of nA charges the shunt gate (about 2 pF in subthreshold) over microseconds. A plain rail-to-gate capacitor would turn the shunt on during the -10 dBm charge. | A slope-triggered PMOS boost with a two-diode level shift onto the shunt gate. |
 | clamp | The DC sweep returned 2.81 V at 1 mA, ss, where the rail is 3.11 V, with no error. | Stepping with op failed to converge and fell back to a transient operating point whose gate had not settled. | A dc sweep in small steps from zero current. |
 | clamp | With +10 dBm arriving on a rail charged at -10 dBm, the rail reached 3.72 V at ss (overstep, schematic). | The boost fires only after the rail outruns its lag node by a PMOS threshold, and the stack moves the gate with a time constant near 100 us. | A 1.6 pF rail-to-gate cmim, which with the shunt's Cgd gives the gate about half of a fast rail change, the slope of its DC curve. The step now peaks at 3.01 V at ss. |
 | clamp | A 5.4 pF rail-to-gate cmim alone fixed the step (2.83 V at ss) but stalled a charge from zero at 0.8 to 1.1 V. | The coupling lifted the gate by half the rail while the stack's DC gate was still near 0 V. | A gate hold (XMH) powered from the rail through 0.22 pF (XCH), released by the stack's middle node (XMI) at a 1.3 to 1.7 V rail. |
