@@ -13,6 +13,7 @@ TAIL = 2e-6
 BAND = 0.01
 PG_RAIL_MIN = 0.9
 PG_RAIL_TRUE = 1.25
+HORIZON = 30e-6
 
 
 def settling(time, rail, final):
@@ -51,15 +52,26 @@ def main(argv=None):
     time, rail, pg = time[keep], rail[keep], pg[keep]
 
     # measure the settled rail
-    vrail = waveform.window_mean(time, rail, time[-1] - TAIL, time[-1])
-    figure("vrail", vrail)
+    # A rail still moving at the end could leave its 1% band within another settling budget, so
+    # neither the rail nor the settling time is given from such a run.
+    vrail, slope = waveform.end_slope(time, rail, TAIL)
+    progress(f"last {TAIL * 1e6:g} us: mean {vrail:.5f} V, slope {slope * 1e-3:.4f} mV/us")
+    drifting = abs(slope) * HORIZON > BAND * abs(vrail)
+    if drifting:
+        note(
+            f"no vrail and no t_settle_us, the rail still moves at {slope * 1e-3:.3f} mV/us at the "
+            f"end, which would take it out of its 1% band within {HORIZON * 1e6:g} us"
+        )
+    else:
+        figure("vrail", vrail)
 
     # find the settling time
-    settled = settling(time, rail, vrail)
-    if settled is None:
-        note("no t_settle_us, the averaged rail ends outside its 1% band")
-    else:
-        figure("t_settle_us", (settled - args.rf_on) * 1e6)
+    if not drifting:
+        settled = settling(time, rail, vrail)
+        if settled is None:
+            note("no t_settle_us, the averaged rail ends outside its 1% band")
+        else:
+            figure("t_settle_us", (settled - args.rf_on) * 1e6)
 
     # find qualified pg assertions
     events, asserted = waveform.assertions(time, rail, pg, PG_RAIL_MIN)

@@ -142,6 +142,18 @@ def window_mean(time, values, start, stop):
     return float((ends[1] - ends[0]) / (stop - start))
 
 
+def end_slope(time, values, span):
+    """Mean over the last span, and the slope between the means of its two halves."""
+    stop = float(time[-1])
+    start = stop - span
+    if start < time[0]:
+        raise MeasurementError(f"the run is shorter than a window of {span * 1e6:g} us")
+    middle = start + span / 2
+    first = window_mean(time, values, start, middle)
+    second = window_mean(time, values, middle, stop)
+    return (first + second) / 2, (second - first) / (span / 2)
+
+
 def moving_average(time, values, span):
     """Trailing mean over span, from the first instant that has a whole span behind it."""
     running = integral(time, values)

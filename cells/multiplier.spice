@@ -3,10 +3,11 @@
 
 * pump capacitors, one size and pitch
 * 4 pF (51.6 um square) keeps the coupling to a_k near 96 % against about 0.15 pF on the node
-XCC1 rfin a1 cap_cmim w=51.6u l=51.6u
-XCC2 rfin a2 cap_cmim w=51.6u l=51.6u
-XCC3 rfin a3 cap_cmim w=51.6u l=51.6u
-XCC4 rfin a4 cap_cmim w=51.6u l=51.6u
+* coupling capacitors have their bottom plate on rfin, a driven node, and their top plate on a_k
+XCC1 a1 rfin cap_cmim w=51.6u l=51.6u
+XCC2 a2 rfin cap_cmim w=51.6u l=51.6u
+XCC3 a3 rfin cap_cmim w=51.6u l=51.6u
+XCC4 a4 rfin cap_cmim w=51.6u l=51.6u
 XCS1 b1 vss cap_cmim w=51.6u l=51.6u
 XCS2 b2 vss cap_cmim w=51.6u l=51.6u
 XCS3 b3 vss cap_cmim w=51.6u l=51.6u

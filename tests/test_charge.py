@@ -83,8 +83,9 @@ def test_rail_still_moving_has_no_settling_time(wrdata, measure):
     rail = 0.2e6 * time
     path = wrdata(time, {"v(rail)": rail, "v(pg)": 0 * time})
     figures, output = measure(charge, [path, "--freq", FREQ])
+    assert "vrail" not in figures
     assert "t_settle_us" not in figures
-    assert "outside its 1% band" in output
+    assert "still moves at 200.000 mV/us" in output
 
 
 def test_times_count_from_rf_on(wrdata, measure):
@@ -201,3 +202,33 @@ def test_command_line_and_failures(wrdata, command, tmp_path):
         assert status != 0
         assert len(error.strip().splitlines()) == 1 and "error" in error
         assert not figures
+
+
+def test_rail_creeping_at_the_end_gives_no_figure(wrdata, measure):
+    # the clamp's gate tail seen at -5 dBm: 2.645 V and still falling 1.3 mV/us at the end
+    time = sampled(45e-6)
+    rail = np.interp(time, [0, 2e-6, 45e-6], [0, 2.70, 2.645])
+    path = wrdata(time, {"v(rail)": rail + ripple(time, 0.1), "v(pg)": 0 * time})
+    figures, output = measure(charge, [path, "--freq", FREQ])
+    assert "vrail" not in figures
+    assert "t_settle_us" not in figures
+    assert "still moves at -1.279" in output
+
+
+def test_rail_creeping_upwards_gives_no_figure(wrdata, measure):
+    # 1.8 V rising at 1 mV/us, which leaves a 1% band within 18 us
+    time = sampled(30e-6)
+    rail = np.interp(time, [0, 1e-6, 30e-6], [0, 1.771, 1.80])
+    path = wrdata(time, {"v(rail)": rail + ripple(time, 0.1), "v(pg)": 0 * time})
+    figures, output = measure(charge, [path, "--freq", FREQ])
+    assert "vrail" not in figures
+    assert "still moves at 1.000" in output
+
+
+def test_slow_drift_within_the_horizon_keeps_the_figure(wrdata, measure):
+    # 2.0 V rising at 0.3 mV/us moves 9 mV in 30 us, inside its 20 mV band
+    time = sampled(30e-6)
+    rail = np.interp(time, [0, 1e-6, 30e-6], [0, 1.9913, 2.0])
+    path = wrdata(time, {"v(rail)": rail + ripple(time, 0.1), "v(pg)": 0 * time})
+    figures, _ = measure(charge, [path, "--freq", FREQ])
+    assert figures["vrail"] == pytest.approx(1.9997, abs=2e-4)
