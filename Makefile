@@ -1,24 +1,34 @@
 # Alfrec front end
 
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/alfrec.toml
+CONFIGS := signoff/multiplier.toml signoff/clamp.toml $(CONFIG)
 
-.PHONY: demo test unit signoff pending sweep-width plots clean
+.PHONY: demo test unit signoff pending sweep-width power-split crossings plots layout extract clean setup
+
+# Install the Python packages that the measurements import
+setup: build/.setup
+
+build/.setup: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
 
 # Run the front end at typical, -10 dBm, 1 Mohm || 10 pF
-demo:
+demo: setup extract
 	signoff sim $(CONFIG) charge --corner tt --at pin_dbm=-10
 
-# Run what CI runs: the measurement tests, then the whole sign-off, then the open items
-test: unit
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# Run what CI runs: the measurement tests, the drawn core, the whole sign-off of every
+# configuration, then the open items
+test: unit extract
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+signoff: extract
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@cat signoff/pending
@@ -27,9 +37,34 @@ pending:
 sweep-width:
 	$(PYTHON) benches/sweeps/width_sweep.py --corner tt
 
+# Split the available power at -10 dBm: tt into 50 kohm, ss into 1 Mohm
+power-split: setup
+	signoff sim $(CONFIG) powersplit --corner tt --at pin_dbm=-10 --at rload=50k --at vpreset=0.8 \
+		--at tstop=6u --out build/power-split/tt
+	signoff sim $(CONFIG) powersplit --corner ss --at pin_dbm=-10 --at rload=1meg --at vpreset=2.5 \
+		--at tstop=10u --out build/power-split/ss
+
+# Run each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
+crossings: setup extract
+	signoff sim benches/crossings/crossings.toml block_multiplier block_clamp clampleak refstart pgthresh \
+		iq decay --corner $(CROSSINGS) --at tramp=10u --samples 0 --out build/crossings
+
 # Redraw the charge plot from the last `make demo`
 plots:
 	PYTHONPATH=. $(PYTHON) doc/plots/plot_charge.py build/signoff/alfrec.sim.charge/spec/charge/tt_pin_dbm_-10.0/charge.dat doc/plots/charge_tt.png
+
+# Draw the multiplier and the clamp into build/gds
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+# Extract the drawn core, then add the n-well junctions that Magic's rules leave out
+extract: layout
+	signoff extract -D extracted= signoff/multiplier.toml multiplier
+	signoff extract -D extracted= signoff/clamp.toml clamp_drive clamp_shunt
+	@for cell in multiplier clamp_drive clamp_shunt; do \
+		$(PYTHON_EXE) layout/wells.py build/gds/$$cell.gds build/extracted/$$cell.spice build/pex/$$cell.spice || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -14,6 +14,7 @@ BAND = 0.01
 PG_RAIL_MIN = 0.9
 PG_RAIL_TRUE = 1.25
 HORIZON = 30e-6
+DIP_WINDOW = 1e-6
 
 
 def settling(time, rail, final):
@@ -26,6 +27,15 @@ def settling(time, rail, final):
     index = int(np.flatnonzero(outside)[-1])
     edge = final + np.sign(rail[index] - final) * BAND * abs(final)
     return waveform.crossing(time[index], time[index + 1], rail[index], rail[index + 1], edge)
+
+
+def dip(time, rail, start, window=DIP_WINDOW):
+    """Largest fall of the rail below its running peak between start and start + window."""
+    keep = (time >= start) & (time <= start + window)
+    if not keep.any():
+        raise waveform.MeasurementError(f"no samples between {start * 1e6:.4f} us and the window's end")
+    inside = rail[keep]
+    return float(np.max(np.maximum.accumulate(inside) - inside))
 
 
 def main(argv=None):
@@ -88,6 +98,12 @@ def main(argv=None):
         )
     else:
         figure("t_pg_us", (events[-1][0] - args.rf_on) * 1e6)
+
+        # measure the rail's dip as pg asserts
+        if time[-1] < events[-1][0] + DIP_WINDOW:
+            note(f"no pg_dip_mv, the run ends within {DIP_WINDOW * 1e6:g} us of t_pg")
+        else:
+            figure("pg_dip_mv", 1000 * dip(time, rail, events[-1][0]))
     return 0
 
 

@@ -49,6 +49,11 @@ GAP2 = 1108.0
 BOLTZMANN_OVER_Q = 8.617333262e-5
 KELVIN = 273.15
 
+# settled end of the run
+TAIL = 2e-6
+BAND = 0.01
+HORIZON = 30e-6
+
 
 _OPERATORS = {
     ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
@@ -501,8 +506,21 @@ def main(argv=None):
     def voltage(node):
         return zero if node == "0" else wave[f"v({node})"]
 
-    # find the worst terminal pair
+    # check that the rail ends settled
+    # A rail still moving at the end could pass its highest value after the run, so neither the
+    # highest rail nor the largest device voltage is given from such a run.
+    settled = True
     if not args.estimates_only:
+        mean, slope = waveform.end_slope(wave.time, wave["v(rail)"], TAIL)
+        progress(f"last {TAIL * 1e6:g} us: mean rail {mean:.5f} V, slope {slope * 1e-3:.4f} mV/us")
+        settled = abs(slope) * HORIZON <= BAND * abs(mean)
+        if not settled:
+            note(f"no vrail_max and no vdev_max, the rail still moves at {slope * 1e-3:.3f} mV/us "
+                 f"at the end, which would take it out of its 1% band within "
+                 f"{HORIZON * 1e6:g} us")
+
+    # find the worst terminal pair
+    if not args.estimates_only and settled:
         figure("vrail_max", float(np.max(wave["v(rail)"])))
         worst = (-1.0, None, None, None, 0)
         seen = {}

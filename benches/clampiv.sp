@@ -2,7 +2,8 @@
 
 * Current fed into the rail
 IFEED 0 rail DC 0
-XCLAMP rail 0 clamp
+XDRIVE rail gate 0 clamp_drive
+XSHUNT rail gate 0 clamp_shunt
 
 .control
 set num_threads=1
@@ -13,8 +14,8 @@ set num_threads=1
 dc IFEED 0 2u 10n
 meas dc v_100na find v(rail) at=100n
 meas dc v_1ua find v(rail) at=1u
-dc IFEED 0 3.1m 5u
+dc IFEED 0 1.1m 2u
+meas dc v_400ua find v(rail) at=400u
 meas dc v_1ma find v(rail) at=1m
-meas dc v_3ma find v(rail) at=3m
 .endc
 .end

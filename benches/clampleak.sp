@@ -3,9 +3,10 @@
 * Rail ramped to a fixed 1.8 V at every corner, through a sense resistor
 VRAIL supply 0 PWL(0 0 10u {1.8 + 0})
 RSENSE supply rail 1k
-XCLAMP rail 0 clamp
+XDRIVE rail gate 0 clamp_drive
+XSHUNT rail gate 0 clamp_shunt
 
-* The gate settles through about 15 Mohm, so the window starts 300 us after the ramp
+* Start the window 300 us after the ramp, far past the gate's settling through the pull-down
 .tran 100n 400u
 
 .control

@@ -25,19 +25,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.boost) v(xfe.xclamp.gate)
-+ v(xfe.xclamp.hold) v(xfe.xclamp.lag) v(xfe.xclamp.level) v(xfe.xclamp.middle) v(xfe.xclamp.pull1)
-+ v(xfe.xclamp.pull2) v(xfe.xclamp.pull3) v(xfe.xclamp.pull4) v(xfe.xcomp.first)
-+ v(xfe.xcomp.mirror) v(xfe.xcomp.second) v(xfe.xcomp.tail) v(xfe.xdiv.lower1) v(xfe.xdiv.lower2)
+save v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.gate)
++ v(xfe.xclamp.xdrive.hold) v(xfe.xclamp.xdrive.middle) v(xfe.xclamp.xdrive.pull1)
++ v(xfe.xclamp.xdrive.sense) v(xfe.xcomp.first) v(xfe.xcomp.mirror) v(xfe.xcomp.pgbar)
++ v(xfe.xcomp.pgslow) v(xfe.xcomp.second) v(xfe.xcomp.tail) v(xfe.xdiv.lower1) v(xfe.xdiv.lower2)
 + v(xfe.xdiv.lower3) v(xfe.xdiv.pgb) v(xfe.xdiv.tap) v(xfe.xdiv.upper1) v(xfe.xdiv.upper2)
 + v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1) v(xfe.xmult.b2)
 + v(xfe.xmult.b3) v(xfe.xref.bump) v(xfe.xref.kick) v(xfe.xref.nsrc) v(xfe.xref.vbp)
 + v(xfe.xref.vgate)
-tran 137p 6u 0 34p
-wrdata overdrive.dat v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.boost) v(xfe.xclamp.gate)
-+ v(xfe.xclamp.hold) v(xfe.xclamp.lag) v(xfe.xclamp.level) v(xfe.xclamp.middle) v(xfe.xclamp.pull1)
-+ v(xfe.xclamp.pull2) v(xfe.xclamp.pull3) v(xfe.xclamp.pull4) v(xfe.xcomp.first)
-+ v(xfe.xcomp.mirror) v(xfe.xcomp.second) v(xfe.xcomp.tail) v(xfe.xdiv.lower1) v(xfe.xdiv.lower2)
+tran 137p 15u 0 34p
+rusage totcputime
+wrdata overdrive.dat v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.gate)
++ v(xfe.xclamp.xdrive.hold) v(xfe.xclamp.xdrive.middle) v(xfe.xclamp.xdrive.pull1)
++ v(xfe.xclamp.xdrive.sense) v(xfe.xcomp.first) v(xfe.xcomp.mirror) v(xfe.xcomp.pgbar)
++ v(xfe.xcomp.pgslow) v(xfe.xcomp.second) v(xfe.xcomp.tail) v(xfe.xdiv.lower1) v(xfe.xdiv.lower2)
 + v(xfe.xdiv.lower3) v(xfe.xdiv.pgb) v(xfe.xdiv.tap) v(xfe.xdiv.upper1) v(xfe.xdiv.upper2)
 + v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1) v(xfe.xmult.b2)
 + v(xfe.xmult.b3) v(xfe.xref.bump) v(xfe.xref.kick) v(xfe.xref.nsrc) v(xfe.xref.vbp)

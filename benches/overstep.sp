@@ -2,12 +2,12 @@
 .include $ROOT/cells/frontend.spice
 .include $ROOT/benches/models/inductor_q40.spice
 
-* 50 ohm source, -10 dBm, stepped up to pin_dbm after 2745 whole cycles (3.0 us)
+* 50 ohm source, -10 dBm from zero, stepped up to pin_dbm after 10980 whole cycles (12.0 us)
 .param pin={pin_dbm}
 .param vsource={sqrt(8*50*1e-3*pow(10, pin/10))}
 .param vlow={sqrt(8*50*1e-3*pow(10, -10/10))}
 Vlow src step sin(0 {vlow} 915e6)
-Vstep step 0 sin(0 {vsource - vlow} 915e6 {2745/915e6})
+Vstep step 0 sin(0 {vsource - vlow} 915e6 {10980/915e6})
 Rsource src ant 50
 Xseries ant rfin inductor_q40
 Cpad rfin 0 100f
@@ -21,8 +21,9 @@ Cpg pg 0 20f
 * trapezoidal steps of 34 ps, as in the charge bench
 .options reltol=1e-3 method=trap
 
-* rail charged near its -10 dBm value, pump nodes at their share of it
-.ic v(rail)=2.4 v(xfe.xmult.b3)=1.8 v(xfe.xmult.b2)=1.2 v(xfe.xmult.b1)=0.6
+* Charge from zero rather than from a preset rail. The operating point with the rail and pump
+* nodes held by .ic fails (seen at tt and ss), so ngspice started from 0 V, and uic starts the
+* blocks from inconsistent nodes that kick the rail to 4.6 V.
 
 * every node of a kit device, for the stress measurement
 .control
@@ -30,19 +31,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.boost) v(xfe.xclamp.gate)
-+ v(xfe.xclamp.hold) v(xfe.xclamp.lag) v(xfe.xclamp.level) v(xfe.xclamp.middle) v(xfe.xclamp.pull1)
-+ v(xfe.xclamp.pull2) v(xfe.xclamp.pull3) v(xfe.xclamp.pull4) v(xfe.xcomp.first)
-+ v(xfe.xcomp.mirror) v(xfe.xcomp.second) v(xfe.xcomp.tail) v(xfe.xdiv.lower1) v(xfe.xdiv.lower2)
+save v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.gate)
++ v(xfe.xclamp.xdrive.hold) v(xfe.xclamp.xdrive.middle) v(xfe.xclamp.xdrive.pull1)
++ v(xfe.xclamp.xdrive.sense) v(xfe.xcomp.first) v(xfe.xcomp.mirror) v(xfe.xcomp.pgbar)
++ v(xfe.xcomp.pgslow) v(xfe.xcomp.second) v(xfe.xcomp.tail) v(xfe.xdiv.lower1) v(xfe.xdiv.lower2)
 + v(xfe.xdiv.lower3) v(xfe.xdiv.pgb) v(xfe.xdiv.tap) v(xfe.xdiv.upper1) v(xfe.xdiv.upper2)
 + v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1) v(xfe.xmult.b2)
 + v(xfe.xmult.b3) v(xfe.xref.bump) v(xfe.xref.kick) v(xfe.xref.nsrc) v(xfe.xref.vbp)
 + v(xfe.xref.vgate)
-tran 137p 8u 0 34p
-wrdata overstep.dat v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.boost) v(xfe.xclamp.gate)
-+ v(xfe.xclamp.hold) v(xfe.xclamp.lag) v(xfe.xclamp.level) v(xfe.xclamp.middle) v(xfe.xclamp.pull1)
-+ v(xfe.xclamp.pull2) v(xfe.xclamp.pull3) v(xfe.xclamp.pull4) v(xfe.xcomp.first)
-+ v(xfe.xcomp.mirror) v(xfe.xcomp.second) v(xfe.xcomp.tail) v(xfe.xdiv.lower1) v(xfe.xdiv.lower2)
+tran 137p 26u 0 34p
+rusage totcputime
+wrdata overstep.dat v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.gate)
++ v(xfe.xclamp.xdrive.hold) v(xfe.xclamp.xdrive.middle) v(xfe.xclamp.xdrive.pull1)
++ v(xfe.xclamp.xdrive.sense) v(xfe.xcomp.first) v(xfe.xcomp.mirror) v(xfe.xcomp.pgbar)
++ v(xfe.xcomp.pgslow) v(xfe.xcomp.second) v(xfe.xcomp.tail) v(xfe.xdiv.lower1) v(xfe.xdiv.lower2)
 + v(xfe.xdiv.lower3) v(xfe.xdiv.pgb) v(xfe.xdiv.tap) v(xfe.xdiv.upper1) v(xfe.xdiv.upper2)
 + v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1) v(xfe.xmult.b2)
 + v(xfe.xmult.b3) v(xfe.xref.bump) v(xfe.xref.kick) v(xfe.xref.nsrc) v(xfe.xref.vbp)

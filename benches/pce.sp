@@ -26,12 +26,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(rail) v(pg) v(xfe.vbn) v(xfe.vref) v(xfe.xclamp.boost) v(xfe.xcomp.first) v(xfe.xcomp.mirror)
-+ v(xfe.xcomp.second) v(xfe.xdiv.pgb) v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3)
-+ v(xfe.xmult.a4) v(xfe.xmult.b1) v(xfe.xmult.b2) v(xfe.xmult.b3) v(xfe.xref.kick) v(xfe.xref.vbp)
+save v(rail) v(pg) v(xfe.vbn) v(xfe.vref) v(xfe.xcomp.first) v(xfe.xcomp.mirror)
++ v(xfe.xcomp.second) v(xfe.xcomp.pgslow) v(xfe.xcomp.pgbar) v(xfe.xdiv.pgb) v(xfe.xmult.a1)
++ v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1) v(xfe.xmult.b2) v(xfe.xmult.b3)
++ v(xfe.xref.kick) v(xfe.xref.vbp)
 tran 137p 8u 6.9u 34p
-wrdata pce.dat v(rail) v(pg) v(xfe.vbn) v(xfe.vref) v(xfe.xclamp.boost) v(xfe.xcomp.first) v(xfe.xcomp.mirror)
-+ v(xfe.xcomp.second) v(xfe.xdiv.pgb) v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3)
-+ v(xfe.xmult.a4) v(xfe.xmult.b1) v(xfe.xmult.b2) v(xfe.xmult.b3) v(xfe.xref.kick) v(xfe.xref.vbp)
+wrdata pce.dat v(rail) v(pg) v(xfe.vbn) v(xfe.vref) v(xfe.xcomp.first) v(xfe.xcomp.mirror)
++ v(xfe.xcomp.second) v(xfe.xcomp.pgslow) v(xfe.xcomp.pgbar) v(xfe.xdiv.pgb) v(xfe.xmult.a1)
++ v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1) v(xfe.xmult.b2) v(xfe.xmult.b3)
++ v(xfe.xref.kick) v(xfe.xref.vbp)
 .endc
 .end

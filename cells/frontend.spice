@@ -7,3 +7,9 @@ Xref rail vss vref vbn reference
 Xdiv rail vss vdiv pg divider
 Xcomp rail vss vdiv vref vbn pg comparator
 .ends frontend
+
+* Shunt clamp, its gate drive and shunt drawn apart so that its loop can be broken at the gate
+.subckt clamp rail vss
+Xdrive rail gate vss clamp_drive
+Xshunt rail gate vss clamp_shunt
+.ends clamp

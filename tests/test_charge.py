@@ -232,3 +232,58 @@ def test_slow_drift_within_the_horizon_keeps_the_figure(wrdata, measure):
     path = wrdata(time, {"v(rail)": rail + ripple(time, 0.1), "v(pg)": 0 * time})
     figures, _ = measure(charge, [path, "--freq", FREQ])
     assert figures["vrail"] == pytest.approx(1.9997, abs=2e-4)
+
+
+# rail dip as pg asserts
+
+
+def dipped_rail(time, dips):
+    """Rail at 1.8 V with trapezoidal dips of (start, depth), 0.1 us edges and a 0.3 us bottom.
+
+    The bottom outlasts the ten-cycle average (0.2 us at 50 MHz), so the averaged rail reaches the
+    whole depth.
+    """
+    rail = 1.8 + 0 * time
+    for start, depth in dips:
+        rail -= depth * np.interp(time, start + np.array([0, 0.1, 0.4, 0.5]) * 1e-6, [0, 1, 1, 0])
+    return rail
+
+
+@pytest.mark.parametrize("dips, deepest", [([(8.15e-6, 0.10), (8.65e-6, 0.04)], 100),
+                                           ([(8.15e-6, 0.04), (8.65e-6, 0.10)], 100)])
+def test_pg_dip_takes_the_deeper_fall(wrdata, measure, dips, deepest):
+    time = sampled(12e-6)
+    rail = dipped_rail(time, dips)
+    pg = np.where(time >= 8e-6, rail, 0.0)
+    path = wrdata(time, {"v(rail)": rail + ripple(time, 0.2), "v(pg)": pg})
+    figures, _ = measure(charge, [path, "--freq", FREQ])
+    assert figures["t_pg_us"] == pytest.approx(8.1, abs=0.002)
+    assert figures["pg_dip_mv"] == pytest.approx(deepest, abs=0.01)
+
+
+def test_pg_dip_outside_the_window_is_left_out(wrdata, measure):
+    time = sampled(12e-6)
+    rail = dipped_rail(time, [(8.15e-6, 0.04), (9.4e-6, 0.3)])
+    pg = np.where(time >= 8e-6, rail, 0.0)
+    path = wrdata(time, {"v(rail)": rail, "v(pg)": pg})
+    figures, _ = measure(charge, [path, "--freq", FREQ])
+    assert figures["pg_dip_mv"] == pytest.approx(40, abs=0.01)
+
+
+def test_pg_dip_on_a_rising_rail_is_zero(wrdata, measure):
+    time = sampled(12e-6)
+    rail = 1.5 + 0.1e6 * time
+    pg = np.where(time >= 8e-6, rail, 0.0)
+    path = wrdata(time, {"v(rail)": rail, "v(pg)": pg})
+    figures, _ = measure(charge, [path, "--freq", FREQ])
+    assert figures["pg_dip_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_pg_dip_needs_the_whole_window(wrdata, measure):
+    time = sampled(8.7e-6)
+    rail = dipped_rail(time, [(8.15e-6, 0.1)])
+    pg = np.where(time >= 8e-6, rail, 0.0)
+    path = wrdata(time, {"v(rail)": rail, "v(pg)": pg})
+    figures, output = measure(charge, [path, "--freq", FREQ])
+    assert "pg_dip_mv" not in figures
+    assert "no pg_dip_mv" in output

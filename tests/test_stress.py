@@ -11,7 +11,7 @@ from alfrec import stress
 from alfrec.waveform import MeasurementError
 
 DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "stress")
-TIME = np.arange(20) * 1e-7
+TIME = np.arange(60) * 1e-7
 NODES = ("rail", "rfin", "xfe.xmult.a1", "big")
 
 # well and emitter geometry of the deck's two diodes, worked by hand from the rule in the module
@@ -70,6 +70,44 @@ def test_worst_terminal_pair_in_both_orders(deck, wrdata, measure, events, devic
     assert figures["vrail_max"] == pytest.approx(3.0)
     assert figures["vdev_max"] == pytest.approx(3.8)
     assert f"across d and s of {device} (sg13_hv_pmos) at {instant:.4f} us" in output
+
+
+def ending(wrdata, slope, samples=len(TIME)):
+    """A rail that peaks at 3.2 V at 1 us and ends on a straight line to 3.0 V, slope in V/s."""
+    time = TIME[:samples]
+    columns = {node: np.zeros_like(time) for node in NODES}
+    columns["big"] += 10.0
+    columns["rail"] = 3.0 + slope * (time - time[-1])
+    columns["rail"][10] = 3.2
+    return wrdata(time, {f"v({node})": values for node, values in columns.items()})
+
+
+def test_settled_end_gives_the_figures(deck, wrdata, measure):
+    # 0.7 mV/us moves the rail by 21 mV in 30 us, inside the 30 mV band
+    figures, output = measure(stress, [ending(wrdata, 0.7e3)])
+    assert "slope 0.7000 mV/us" in output
+    assert figures["vrail_max"] == pytest.approx(3.2)
+    assert figures["vdev_max"] == pytest.approx(3.2)
+
+
+@pytest.mark.parametrize("slope", [1.5e3, -1.5e3])
+def test_creeping_end_gives_no_figure(deck, wrdata, measure, slope):
+    # 1.5 mV/us either way moves the rail by 45 mV in 30 us, outside the 30 mV band
+    figures, output = measure(stress, [ending(wrdata, slope)])
+    assert f"slope {slope * 1e-3:.4f} mV/us" in output
+    assert "vrail_max" not in figures and "vdev_max" not in figures
+    assert "no vrail_max and no vdev_max" in output
+    assert "sub_well_v_min" in figures
+
+
+def test_run_shorter_than_the_end_window_fails(deck, wrdata):
+    with pytest.raises(MeasurementError, match="shorter than a window of 2 us"):
+        stress.main([ending(wrdata, 0.0, samples=15)])
+
+
+def test_estimates_ignore_the_end(deck, wrdata, measure):
+    figures, _ = measure(stress, [ending(wrdata, 1.5e3), "--estimates-only"])
+    assert "sub_well_v_min" in figures and "vrail_max" not in figures
 
 
 def test_parasitic_and_bench_parts_are_not_devices(deck, wrdata, measure):

@@ -1,0 +1,40 @@
+* Clamp gate drive
+.subckt clamp_drive rail gate vss
+
+* Gate stack, two diodes with their bodies on vss
+* W/L = 1/24 runs them in strong inversion at the current set by the pull-down, near their
+* zero-TC point, so their Vgs moves little with temperature. L = 30 um keeps their mismatch small.
+XM1 rail rail middle vss sg13_hv_nmos w=1.25u l=30u ng=1
+XM2 middle middle gate vss sg13_hv_nmos w=1.25u l=30u ng=1
+
+* Gate pull-down, about 5.6 Mohm of rhigh in two units
+* The stack current that it sets (50 to 150 nA) gives the gate node the conductance to settle in a
+* few us against about 1.2 pF. More current would raise the leakage at 1.8 V (fast, 70 C), which
+* is 85 nA against 200 nA.
+XR1 gate pull1 vss rhigh w=0.5u l=1000u b=0 m=1
+XR2 pull1 vss vss rhigh w=0.5u l=1000u b=0 m=1
+
+* Rail-to-gate coupling
+* XCC (0.54 pF) and the shunt's Cgd give the gate about half of a fast rail change, the slope of
+* its DC curve near 0.3 mA, so a fast step meets a gate that is already near its DC value.
+XCC rail gate cap_cmim w=19u l=19u
+
+* Gate hold during a charge from zero
+* On a slow charge XCC would lift the gate by half the rail while the stack's DC gate is still
+* near 0 V. XMH holds the gate at vss until XMI sees sense at its threshold. The hold node has no
+* DC path from the rail, so the hold draws no idle current. XCH (0.15 pF) charges it to about 0.7
+* of the rail as the rail rises. XMH (10/1 um) sinks XCC's current at 1 V/us from a 1 V rail, and
+* XMI (10/1 um) empties XCH within about 20 ns at the slope of +10 dBm.
+XCH rail hold cap_cmim w=10u l=10u
+XMH gate hold vss vss sg13_hv_nmos w=10u l=1u ng=1
+XMI hold sense vss vss sg13_hv_nmos w=10u l=1u ng=1
+
+* Hold release
+* On a slow charge sense follows the stack's middle node through XRS, which releases the hold at
+* a 1.3 to 1.7 V rail. On a fast rise the middle node lags the rail by volts, because XM1 charges
+* XM2's gate on about 1 uA. XCS then lifts sense by XCS*XRS times the rail's slope (0.1 V at the
+* 3.5 V/us of a -5 dBm charge, half the rail at +10 dBm), so the hold releases near the same rail.
+XCS rail sense cap_cmim w=6u l=6u
+XRS sense middle vss rhigh w=0.5u l=185u b=0 m=1
+
+.ends clamp_drive
