@@ -124,3 +124,58 @@ it.
        clamp_step_p10dbm (3.3 V) and stress_step_p10dbm (3.6 V). The first clamp reached 3.72 V at
        ss. The rail-to-gate cmim and its gate hold bring the step to 3.01 V at ss.
      - overstep at every corner.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed on its waveforms, with short runs at one corner each. Each case has a
+run of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With the RF removed from a charged rail, pg released at 0.90 to 0.99 V, 3 to 5 us late, and
+       stayed high through a 10 us dropout that took the rail to 1.10 V.
+     - serious
+     - Speed-up cmims across both divider legs, a cmim from pg to vdiv, a faster comparator tail
+       and no hold capacitor on its first stage. pg now releases at 1.23 V (ff) to 1.35 V (ss).
+     - decay and dropout at every corner, rows pg_release_decay, pg_release_dropout and
+       pg_reassert_dropout.
+   * - C2
+     - The clamp's gate relaxed over 30 to 100 us, so the rail figures were read before it settled.
+     - serious
+     - A 500 um shunt with a stronger stack, and no rail figure from a run whose end still moves
+       (alfrec.charge and alfrec.stress). The turn-on overshoot at ss (3.396 V, clamp_p10dbm) is
+       still open.
+     - overdrive (15 us) and overstep at every corner; tests/test_charge.py and
+       tests/test_stress.py. The -5 dBm settling is to be recorded in the crossings run.
+   * - C3
+     - The rail dipped 80 to 212 mV as pg asserted on a charged rail.
+     - moderate
+     - A starved inverter between the comparator's second stage and its output stages, which keeps
+       the crowbar current low. The dip is 2.7 to 3.3 mV.
+     - charge at -10 dBm at every corner, row pg_dip_m10dbm.
+   * - C4
+     - The gate-length rating of the HV devices was taken from the wrong document.
+     - moderate
+     - The process specification (sections 2.4 and 2.5) rates 3.3 V on the gate from 0.6 um (NMOS)
+       and 0.5 um (PMOS). Both lengths stay, and the design notes cite the rating.
+     - The design notes, section Bulk-modulated diode.
+   * - C5
+     - The error budget was missing.
+     - moderate
+     - The power split at tt into 50 kohm, schematic and extracted, and the fourth recorded attempt
+       at pce_m10dbm on the extracted core (11.96 % at best). The split at ss into 1 Mohm is open.
+     - ``make power-split``; the design notes, sections Error budget and Record of attempts.
+   * - C6
+     - `make test` needed packages that only CI installed.
+     - low
+     - `make demo` and `make test` install requirements.txt first.
+     - The Makefile's setup target.

@@ -9,7 +9,7 @@ PMOS diodes (each n-well tied to its own drain) charges the rail, a shunt clamp 
 The front end runs from its own rail and has no supply pin.
 
 ```
- 50 ohm    Ls 59 nH, Q 40 (off-chip)   rfin                          rail
+ 50 ohm    Ls 54 nH, Q 40 (off-chip)   rfin                          rail
  source ---^^^^^-----------------------+------+ multiplier +---------+-----------+--> to chip
                                        |      | 4 stages   |         |           |
                                      lmatch   +------------+       clamp     load (1 Mohm || 10 pF)
@@ -20,43 +20,62 @@ The front end runs from its own rail and has no supply pin.
 
 ## Results
 
-The figures below are from one whole sign-off run (`make test`, as CI runs it) at the corners of
-the specification: tt (27 C), ss (0 C, res and cap wcs) and ff (70 C, res and cap bcs). Every
-figure is a transistor-level schematic run with junction areas from the kit and estimated wire
-loads. No figure is extracted or from the model yet. The worst corner is given. The sign-off tool
-prints rail_m14dbm as not measured, because its locked row names no reason for the corners' vdd,
-so its figure here is from `signoff sim` of the charge bench at ss and -14 dBm with the first clamp.
+The figures below are from one whole sign-off run of this revision (`signoff run
+signoff/alfrec.toml`, as `make test` runs it) at the corners of the specification: tt (27 C), ss
+(0 C, res and cap wcs) and ff (70 C, res and cap bcs). The multiplier and the clamp are simulated
+as extracted from their layout, with the n-well junctions added (`make extract`). The reference,
+divider, comparator and L-match cmim are schematic, with the kit's junction areas and estimated wire
+loads. No figure comes from the model yet. The worst corner is given.
 
-| row | limit | figure | worst corner | status |
-|---|---|---|---|---|
-| rail_m10dbm | at least 1.8 V | 2.210 V | ff | met |
-| settle_m10dbm | at most 30 us | 13.6 us | ss | met |
-| main_tt | at most 30 us (t_pg) | 9.07 us | tt | met |
-| main | at most 30 us (t_pg) | 12.2 us | ss | met |
-| pce_m10dbm | at least 15 % | 12.2 % | tt | open |
-| clamp_p10dbm | at most 3.3 V | 2.637 V | ss | met |
-| stress_p10dbm | at most 3.6 V | 2.637 V | ss | met |
-| pg_rise | 1.25 to 1.75 V | 1.578 V | ss | met |
-| pg_hyst | at least 100 mV | 173 mV | ff | met |
-| pg_rise_mc (40 samples, ss) | 1.25 to 1.75 V | 1.521 to 1.623 V | ss | met |
-| pg_hyst_mc (40 samples, ss) | at least 100 mV | 195 mV | ss | met |
-| iq_2v0 | at most 700 nA | 387 nA | tt | met |
-| clamp_leak | at most 200 nA | 153 nA | ff | met |
-| ref_startup | at most 1.25 V | 0.899 V | ss, 1 ms ramp | met |
-| clamp_step_p10dbm (project) | at most 3.3 V | 3.014 V | ss | met |
-| stress_step_p10dbm (project) | at most 3.6 V | 3.014 V | ss | met |
-| model_agreement | at most 10 % | not built |  | open |
-| clamp_stability | at least 45 deg | not built |  | open |
-| rail_m14dbm (stretch) | at least 1.8 V | 1.295 V | ss | missed |
-| pce_m8dbm (stretch) | at least 25 % | 16.6 % | tt | missed |
+| row | limit | figure | worst corner | view | status |
+|---|---|---|---|---|---|
+| rail_m10dbm | at least 1.8 V | 2.307 V | ff | extracted core | met |
+| settle_m10dbm | at most 30 us | 8.19 us | ss | extracted core | met |
+| main_tt | at most 30 us (t_pg) | 3.22 us | tt | extracted core | met |
+| main | at most 30 us (t_pg) | 3.99 us | ss | extracted core | met |
+| pce_m10dbm | at least 15 % | 11.70 % | tt | extracted core | open |
+| clamp_p10dbm | at most 3.3 V | 3.396 V | ss | extracted core | open |
+| stress_p10dbm | at most 3.6 V | 3.397 V | ss | extracted core | met |
+| pg_rise | 1.25 to 1.75 V | 1.558 V (ss), 1.425 V (ff) | ss, ff | schematic | met |
+| pg_hyst | at least 100 mV | 145.5 mV | ff | schematic | met |
+| pg_rise_mc (40 samples, ss) | 1.25 to 1.75 V | met over 40 samples | ss | schematic | met |
+| pg_hyst_mc (40 samples, ss) | at least 100 mV | met over 40 samples | ss | schematic | met |
+| iq_2v0 | at most 700 nA | 572.9 nA | tt | extracted core | met |
+| clamp_leak | at most 200 nA | 85.0 nA | ff | extracted clamp | met |
+| ref_startup | at most 1.25 V | 1.043 V | ff, 10 us ramp | schematic | met |
+| clamp_stability | at least 45 deg | 100.5 deg | ss, 1 mA | extracted clamp | met |
+| model_agreement | at most 10 % | not built |  |  | open |
+| rail_m14dbm (stretch) | at least 1.8 V | 1.059 V | ss | extracted core | missed |
+| pce_m8dbm (stretch) | at least 25 % | 16.41 % | tt | extracted core | missed |
+
+The project's own rows in the same run:
+
+| row | limit | figure | worst corner |
+|---|---|---|---|
+| clamp_step_p10dbm | at most 3.3 V | 3.188 V | ss |
+| stress_step_p10dbm | at most 3.6 V | 3.188 V | ss |
+| clamp_step_overshoot | at most 20 % | 2.60 % | tt, 10 uA |
+| clamp_leak_mc (20 samples, ff) | at most 200 nA | 86.9 nA | ff |
+| pg_release_decay | at least 1.2 V | 1.226 V | ff |
+| pg_release_dropout | at least 1.2 V | 1.226 V | ff |
+| pg_reassert_dropout | at least 1.25 V | 1.892 V | ff |
+| ref_startup_mc (20 samples, ss) | at most 1.25 V | 0.923 V | ss |
+| pg_dip_m10dbm | at most 50 mV | 3.30 mV | ss |
+
+The drawn blocks have their own configurations. `signoff run signoff/multiplier.toml` and `signoff
+run signoff/clamp.toml` each ended SIGNOFF PASS in this revision: zero DRC errors, LVS matched, and
+the block rows multiplier_rail and clamp_rail_100ua met at every corner. The planted layout fault
+(one diode's well on its source) is caught by LVS, and the planted circuit fault (the comparator's
+pull-up on a mistyped net) fails pg_rise.
 
 ![Rail and pg at -10 dBm, tt](doc/plots/charge_tt.png)
 
-The plot is drawn by doc/plots/plot_charge.py from the charge run at tt of that sign-off run (`make plots` redraws it after `make demo`).
+The charge plot is from the first circuit and has not been redrawn for this revision.
+Rows marked open are on signoff/pending with their reason. The efficiency row is missed after four
+recorded attempts (Alfrec design notes, Record of attempts). The model, the datasheet, the crossings
+record and the power split at ss are later work.
 
-Rows marked open are on signoff/pending with their reason. The efficiency row is missed after
-three recorded attempts (Alfrec design notes, Record of attempts). The drawn and extracted core, the model, the
-planted faults, the clamp's loop stability and the datasheet are later work.
+![Core layout](doc/plots/core_layout.png)
 
 ## Use
 
@@ -65,9 +84,13 @@ Run the front end at typical (-10 dBm, 1 Mohm || 10 pF, from 0 V). It prints the
 
     make demo
 
-Run the tests that CI runs: the measurement tests, the whole sign-off and the list of open items:
+Run the tests that CI runs: the measurement tests, the layout and extraction of the core, the
+whole sign-off of every configuration in signoff/ and the list of open items (about 45 minutes on
+8 cores):
 
     make test
+
+Both commands install the Python packages of requirements.txt first.
 
 `make sweep-width` repeats the diode width sweep through the L-match (about 3 minutes).
 
@@ -89,11 +112,12 @@ open items (signoff/pending), and SIGNOFF FAIL means that something else failed.
 
 | path | contents |
 |---|---|
-| cells/ | one subcircuit a block: lmatch, multiplier, clamp, reference, divider, comparator; frontend wires them |
+| cells/ | one subcircuit a block: lmatch, multiplier, clamp_drive, clamp_shunt, reference, divider, comparator; frontend wires them |
+| layout/ | core.py draws the multiplier and the clamp with the kit's PCells, wells.py adds the n-well junctions to the extracted netlists |
 | benches/ | ngspice testbenches, the inductor model (benches/models) and the width sweep (benches/sweeps) |
 | alfrec/ | measurements: settling and power-good time, efficiency, threshold and hysteresis, reference start-up, device stress with substrate estimates |
 | tests/ | pytest tests of the measurements on synthetic waveforms (inputs in tests/cases) |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| signoff/ | the sign-off configurations (alfrec, and the drawn multiplier and clamp), the locked limits and the open items |
 | doc/ | design notes and the design review |
 
 ## Blocks
@@ -101,8 +125,9 @@ open items (signoff/pending), and SIGNOFF FAIL means that something else failed.
 | block | ports | contents |
 |---|---|---|
 | lmatch | rfin vss | the shunt cmim of the L-match (74 fF) |
-| multiplier | rfin rail vss | four stages of two 50/0.5 um sg13_hv_pmos diodes, 4 pF coupling and storage cmim |
-| clamp | rail vss | two long diode-connected sg13_hv_nmos on the gate of a 2000/0.6 um shunt, with a rail-to-gate cmim, a gate hold for the charge from zero and a slope-triggered gate boost |
+| multiplier | rfin rail vss | four stages of two 50/0.5 um sg13_hv_pmos diodes (six fingers, source on the inner strips), 3 pF coupling and storage cmim |
+| clamp_drive | rail gate vss | two long diode-connected sg13_hv_nmos from the rail to the shunt gate, a 5.6 Mohm rhigh pull-down, a rail-to-gate cmim and a gate hold for the charge from zero |
+| clamp_shunt | rail gate vss | the 500/0.6 um sg13_hv_nmos shunt, drawn apart so that the clamp loop can be broken at its gate |
 | reference | rail vss vref vbn | beta multiplier in weak inversion on rppd with start-up, vref = Vgs + I R near 0.85 V |
 | divider | rail vss vdiv pg | 20 Mohm rhigh divider, tap 4/7, a switched leg for hysteresis |
 | comparator | rail vss vdiv vref vbn pg | NMOS-input stage, second stage and inverter, pg a rail-to-vss level |

@@ -2,8 +2,9 @@
 
 These notes keep the measurements that sized the front end, every design failure met on the way
 with its cause and fix, and the record of attempts at each limit that is still missed. Every figure
-names the run that made it. All runs here are schematic runs (transistors with junction areas from
-the kit and estimated wire loads) unless a line says otherwise.
+names the run that made it. Runs before the section "Drawn and extracted core" are schematic runs
+(transistors with junction areas from the kit and estimated wire loads). Later runs use the extracted
+multiplier and clamp unless a line says otherwise.
 
 ## Bulk-modulated diode
 
@@ -19,8 +20,13 @@ model has no well terminal, so the n-well to substrate junction is not in that f
 multiplier adds it per well as a wire load from the kit's n-well junction figures (70 aF/um2 of area
 and 471 aF/um of perimeter at 0 V), 24 fF for the 13 x 6.5 um well of a 50 um diode.
 
-The diodes use l = 0.5 um, because the process specification rates the HV PMOS gate for 3.3 V only
-from 0.5 um.
+The diodes use l = 0.5 um. The SG13G2 Process Specification (Rev. 1.2) rates VGS up to 3.3 V at
+27 C only for LG of 0.5 um or more on the HV PMOS (section 2.5 HV-PMOS, the rating line above its
+parameter table) and 0.6 um or more on the HV NMOS (section 2.4 HV-NMOS). The layout rules' minimum
+channel lengths (Gat.a3 0.45 um, Gat.a4 0.4 um) and the 0.4 um and 0.45 um devices of those
+parameter tables are the drawable and characterised devices, not the 3.3 V gate rating. The diodes
+see about 3 V at +10 dBm (overdrive, vdev_max), so 0.5 um is the shortest rated length, and every
+NMOS that can see the rail on its gate keeps 0.6 um.
 
 ## Diode width through the L-match (design review R1)
 
@@ -65,8 +71,48 @@ for them.
    device is not taken, because its gate has no 3.3 V rating in the process specification.
 3. Pump capacitors 8 pF, l = 0.4 um (`--pump 8e-12`). Best 12.6 % at 70 um, lower than with 4 pF.
 
-The product multiplier takes 50 um, l = 0.5 um and 4 pF pump capacitors. Its own pce figure is in
-the table of results.
+4. Extracted core (fourth attempt, from the power split below). The extraction put 97 fF of coupling
+   capacitor bottom plate on rfin and 30 fF of n-well on each pump node, so the product multiplier
+   (ng = 5, 4 pF) gave 6.38 % at the 59 nH of the schematic match. Variants on the extracted
+   multiplier, pce bench at tt, -10 dBm into 50 kohm (scratch configuration with the inductor as a
+   parameter, 8 us, every window's halves within 0.2 mV):
+
+   | variant | L (nH) | pce (%) |
+   |---|---|---|
+   | ng = 5, 4 pF (before) | 59 | 6.38 |
+   | ng = 5, 4 pF | 50 | 11.24 |
+   | ng = 6, source on the inner strips, 4 pF | 52 | 11.66 |
+   | ng = 6, inner source, 3 pF | 52 | 11.43 |
+   | ng = 6, inner source, 3 pF | 54 | 11.96 |
+   | ng = 6, inner source, 3 pF | 56 | 11.79 |
+   | ng = 6, inner source, 4 pF, W = 42 um | 54 | 11.59 |
+
+   The product takes ng = 6 with the source on the inner strips, 3 pF pump capacitors and 54 nH.
+   With the fingers merged into one device a diode (layout/wells.py) and the redesigned clamp, the
+   whole sign-off run of this revision gives 11.70 %. The row is missed after four attempts. The
+   multiplier converts about 15 % of what reaches rfin, and the diode drop is most of its loss.
+
+## Error budget
+
+Power split at tt, -10 dBm into 50 kohm || 10 pF (powersplit bench, `make power-split`, first
+part). The available power is 100 uW. The other blocks' share is the current of a copy of the rail's
+other loads held at the settled rail.
+
+| share (uW) | schematic, first multiplier, 4 us | extracted, product multiplier, 6 us |
+|---|---|---|
+| reflected | 0.32 | 1.46 |
+| inductor (Q 40) | 17.52 | 18.95 |
+| multiplier | 69.46 | 67.48 |
+| other blocks | 0.23 | 0.19 |
+| load | 12.47 | 11.92 |
+
+In the extracted run this is about 1.0 dB of matching, 8.2 dB in the multiplier and 0.07 dB of
+quiescent load. The ideal Dickson output 2n Vp k - n Iout/(f C) splits the multiplier's share. With
+Vp = 0.68 V, Iout = 16 uA and C = 3 pF the stage resistance costs about 23 mV of the rail, the
+coupling ratio (0.95) about 0.27 V, and the diode drop (about 0.55 V a diode) the rest, so the
+diode drop is nearly all of the multiplier's loss. The same split at ss into 1 Mohm (second part of
+`make power-split`) is not run yet.
+
 
 ## Run time (design review R4)
 
@@ -138,6 +184,79 @@ After a fast start from 0 V at +10 dBm the boost holds the rail at 1.8 to 2.4 V 
 microseconds, until its lag node catches up. The loop's phase margin with the coupling cmim in
 place is not shown yet, because the clampstab bench is later work.
 
+## Clamp rework (design review C2)
+
+The first clamp's gate relaxed over 30 to 100 us, because a 2000 um shunt's gate (about 2 pF in
+subthreshold) was moved by a stack biased at tens of nanoamps. The multiplier gives under 0.4 mA at
++10 dBm once the rail is above 2.9 V, so the shunt is now 500/0.6 um, the stack devices are 1.25/30
+um in strong inversion, and the pull-down is 5.6 Mohm, which sets 50 to 150 nA in the stack and lets
+the gate settle in a few microseconds. The rail-to-gate cmim is 0.54 pF. The slope-triggered boost
+is gone. The gate hold is released on a slow charge by the stack's middle node and on a fast rise
+by a 54 fF cmim onto its sense node. The shunt is a cell of its own (clamp_shunt), so that the
+clampstab bench can break the loop at its gate with a two-injection probe. The overdrive bench now
+runs 15 us, and alfrec.stress gives no figure from a run whose rail still moves at its end.
+
+Whole sign-off run of this revision, extracted core:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| overdrive, highest rail (V) | 3.198 | 3.396 | 2.804 |
+| overdrive, settled rail at 15 us (V) | | 3.128 | |
+| overstep, highest rail (V) | 2.986 | 3.188 | 2.768 |
+| charge at -10 dBm, t_settle (us) | 5.17 | 8.19 | 3.78 |
+| clamp leakage at 1.8 V (nA) | 25.9 | 14.4 | 85.0 |
+| clampstab phase margin at 10 uA, 100 uA, 1 mA (deg) | 105.9, 102.1, 101.7 | 103.7, 100.7, 100.5 | 109.0, 103.9, 103.2 |
+
+The locked row clamp_p10dbm is missed at ss. The rail reaches 3.38 V within 0.2 us of +10 dBm
+arriving on a discharged rail (17 V/us), because the gate hold releases only at a 2.4 V rail, and
+it then falls to 3.13 V over about 8 us as the stack catches up. Two scratch overdrive runs at ss
+with the shunt widened to 750 and 1000 um gave 3.393 and 3.394 V, so the shunt's size is not the
+cause. The next attempt is a larger hold-release cmim, which lets the coupling act on more of the
+rail's rise. The clamp's settling at -5 dBm is to be recorded in the crossings run.
+
+## Power-good on a decaying rail (design review C1 and C3)
+
+The rhigh legs carry about 70 fF of their own a unit, so vdiv lagged a rail falling at 0.11 V/us by
+1.5 us. A 1.11 pF cmim across the upper leg and 0.47 pF across the lower leg make a capacitive tap
+that tracks the resistive one, and a 111 fF cmim from pg to vdiv steps vdiv with each pg edge, so
+the release is regenerative. The comparator's tail runs at about 220 nA and its first stage no
+longer carries a hold capacitor, so the pair follows a falling rail. A starved inverter buffers the
+second stage, which keeps the output stage's crowbar current low. The quiescent current rose from
+387 to 573 nA. Whole sign-off run of this revision:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| decay, rail at pg release (V) | 1.289 | 1.346 | 1.226 |
+| dropout, rail at pg release (V) | 1.289 | 1.346 | 1.226 |
+| dropout, rail at the assertion after the restore (V) | 1.976 | 1.958 | 1.892 |
+| charge at -10 dBm, rail dip after pg asserts (mV) | 3.00 | 3.30 | 2.68 |
+| pgthresh, rising threshold (V) | 1.492 | 1.558 | 1.425 |
+| pgthresh, hysteresis (mV) | 152.4 | 159.9 | 145.5 |
+
+On the restore the rail climbs by more than 1 V/us, so pg asserts about 0.4 V above its static
+threshold. The decay and dropout benches precharge the rail through a diode-connected NMOS, because
+a `.ic` start was lost when the operating point failed (see below).
+
+## Drawn and extracted core
+
+layout/core.py draws the multiplier (one stage cell placed four times on a 49.1 um pitch, every
+pump cmim 44.7 um square on that pitch, each diode in its own n-well tapped to its drain, substrate
+ties around the first stage) and the clamp's two cells from a table of devices. `make extract`
+extracts them with `signoff extract` and adds, with layout/wells.py, one capacitor a drawn n-well
+from the kit's n-well junction figures at 0 V (29.5 fF a diode well), because Magic's extraction
+rules for this kit leave the well junction out. Each well is therefore counted once. wells.py also
+merges Magic's finger-by-finger transistors into one device a drawn transistor, which cut the
+time a simulated microsecond of the RF benches from 30 to 39 CPU-seconds to about 22. In this revision both configurations of the drawn blocks ended SIGNOFF
+PASS (zero DRC errors, LVS matched). The layout picture still shows the clamp of the first circuit.
+
+## CPU time of the RF benches
+
+From the whole sign-off run of this revision (8 cores, with other runs on the machine), one thread
+a run: charge (45 us) about 15 to 17 CPU-minutes at each corner and input, pce (8 us) about 3,
+overdrive and overstep (15 us) about 6 to 9, decay about 1 and dropout about 2. The whole run took
+2090 s of wall time and 177 CPU-minutes, above the 30 minutes aimed at, because the three -14 dBm
+charge runs were started last.
+
 ## Design failures
 
 Each entry gives what was seen, its cause and the fix.
@@ -160,3 +279,12 @@ Each entry gives what was seen, its cause and the fix.
 | measurements | The first substrate estimate gave 55 A of well current at -1.03 V (overstep, ss). | An ideal diode law far into forward bias. | The estimate now solves the kit junction's law behind its series resistance (rs of dsub_mod and dsubedge0_mod, re of pnpMPA_mod). |
 | charge bench | A charge run at ss took 23 CPU-minutes, and a looser tolerance moved the rail by 20 % or more. | Gear integration loses charge every RF cycle, and the error builds up over the charge. | Trapezoidal integration, reltol 1e-3 and a 34 ps largest step (run-time table above). |
 | pce bench | The first product pce run gave 9.4 % where the sweep gave 12.2 % for the same diodes. | The multiplier's 20 fF rfin wire load detuned the match designed without it. | The series inductor went from 66 nH to 59 nH (11.9 % in a scratch L sweep of 58 to 67 nH), and the run was lengthened to 8 us so that its window is settled. |
+| clamp | The -5 dBm charge crept from 2.90 V at 2 us to 2.645 V at 45 us, and overdrive ended still rising 16 mV/us. | A 2000 um shunt's gate moved by a stack at tens of nanoamps. | A 500 um shunt, a stronger stack and pull-down, and no figure from a run whose end still moves. |
+| clamp | +10 dBm from zero reaches 3.396 V at ss (extracted). | The gate hold releases at a 2.4 V rail on a 17 V/us rise. | Open (clamp_p10dbm on the list of open items). |
+| divider | vdiv/rail read 0.730 on a decaying rail against 0.634 static, and pg released near 0.9 V. | The rhigh legs' own capacitance, about 70 fF a unit. | Speed-up cmims across both legs. |
+| comparator | pg released 2.7 us after vdiv crossed vref. | A 38 nA tail and a hold cmim on the first stage's output. | A 220 nA tail, the hold moved to the second stage. |
+| reference | ref_startup at the 10 us ramp read 1.47 V (tt) and 1.74 V (ss). | Four times the gate load on vbn from long-channel copies in the comparator. | 1 um long copies. |
+| decay bench | The `.ic` start of the rail was lost. | The operating point failed and ngspice fell back to a transient one without an error. | A diode precharge from a pulsed source. |
+| core | The extracted pce fell to 6.38 % at 59 nH. | 97 fF of bottom plate on rfin and 30 fF of n-well on each pump node. | The inductor re-tuned to 54 nH. |
+| core | A charge run at ss on the extracted multiplier stopped at signoff's 30-minute limit. | Magic writes each finger as its own device, 48 MOS in place of 8. | wells.py merges the fingers. |
+| core | The simulated junctions of the six-finger diodes were those of the wrong strips. | The kit's sg13_hv_pmos puts the source on the outer strips for an even ng when as is zero. | Explicit as, ad, ps and pd on every diode. |
