@@ -1,9 +1,7 @@
 * Alfrec clamp loop stability
 
-* Include the clamp's schematic for its drive and shunt halves
-* The loop is broken between the two, so this bench measures the schematic even once the clamp
-* is drawn, because an extracted clamp has no such break.
-.include $ROOT/cells/clamp.spice
+* The clamp's drive and shunt are cells of their own, extracted apart, so the loop is broken
+* between them on the drawn clamp too.
 
 * Multiplier output, a current feed behind its output resistance
 * Runs of the multiplier with its rail held through 10 ohm (typical, 2.5 us from a preset rail)
