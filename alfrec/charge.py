@@ -64,9 +64,8 @@ def main(argv=None):
     # measure the settled rail
     # A rail still moving at the end could leave its 1% band within another settling budget, so
     # neither the rail nor the settling time is given from such a run.
-    vrail, slope = waveform.end_slope(time, rail, TAIL)
+    vrail, slope, drifting = waveform.moving_end(time, rail, TAIL, BAND, HORIZON)
     progress(f"last {TAIL * 1e6:g} us: mean {vrail:.5f} V, slope {slope * 1e-3:.4f} mV/us")
-    drifting = abs(slope) * HORIZON > BAND * abs(vrail)
     if drifting:
         note(
             f"no vrail and no t_settle_us, the rail still moves at {slope * 1e-3:.3f} mV/us at the "

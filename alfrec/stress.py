@@ -12,7 +12,7 @@ import sys
 import numpy as np
 from scipy import special
 
-from alfrec import waveform
+from alfrec import charge, waveform
 from alfrec.waveform import MeasurementError, figure, note, progress
 
 GROUNDS = {"0", "gnd"}
@@ -49,10 +49,10 @@ GAP2 = 1108.0
 BOLTZMANN_OVER_Q = 8.617333262e-5
 KELVIN = 273.15
 
-# settled end of the run
-TAIL = 2e-6
-BAND = 0.01
-HORIZON = 30e-6
+# settled end of the run, as for the charge's rail
+TAIL = charge.TAIL
+BAND = charge.BAND
+HORIZON = charge.HORIZON
 
 
 _OPERATORS = {
@@ -511,9 +511,9 @@ def main(argv=None):
     # highest rail nor the largest device voltage is given from such a run.
     settled = True
     if not args.estimates_only:
-        mean, slope = waveform.end_slope(wave.time, wave["v(rail)"], TAIL)
+        mean, slope, moving = waveform.moving_end(wave.time, wave["v(rail)"], TAIL, BAND, HORIZON)
         progress(f"last {TAIL * 1e6:g} us: mean rail {mean:.5f} V, slope {slope * 1e-3:.4f} mV/us")
-        settled = abs(slope) * HORIZON <= BAND * abs(mean)
+        settled = not moving
         if not settled:
             note(f"no vrail_max and no vdev_max, the rail still moves at {slope * 1e-3:.3f} mV/us "
                  f"at the end, which would take it out of its 1% band within "

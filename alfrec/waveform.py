@@ -154,6 +154,12 @@ def end_slope(time, values, span):
     return (first + second) / 2, (second - first) / (span / 2)
 
 
+def moving_end(time, values, span, band=0.01, horizon=30e-6):
+    """Mean and slope over the last span, and whether that slope leaves the band within horizon."""
+    mean, slope = end_slope(time, values, span)
+    return mean, slope, abs(slope) * horizon > band * abs(mean)
+
+
 def moving_average(time, values, span):
     """Trailing mean over span, from the first instant that has a whole span behind it."""
     running = integral(time, values)
