@@ -5,7 +5,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/alfrec.toml
 CONFIGS := signoff/multiplier.toml signoff/clamp.toml $(CONFIG)
 
-.PHONY: demo test unit signoff pending sweep-width power-split crossings plots layout extract clean setup
+.PHONY: demo test unit signoff pending sweep-width power-split crossings sequences plots layout extract clean setup
 
 # Install the Python packages that the measurements import
 setup: build/.setup
@@ -41,14 +41,19 @@ sweep-width:
 power-split: setup
 	signoff sim $(CONFIG) powersplit --corner tt --at pin_dbm=-10 --at rload=50k --at vpreset=0.8 \
 		--at tstop=6u --out build/power-split/tt
-	signoff sim $(CONFIG) powersplit --corner ss --at pin_dbm=-10 --at rload=1meg --at vpreset=2.5 \
+	signoff sim $(CONFIG) powersplit --corner ss --at pin_dbm=-10 --at rload=1meg --at vpreset=2.75 \
 		--at tstop=10u --out build/power-split/ss
 
 # Run each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
 crossings: setup extract
 	signoff sim benches/crossings/crossings.toml block_multiplier block_clamp clampleak refstart pgthresh \
-		iq decay --corner $(CROSSINGS) --at tramp=10u --samples 0 --out build/crossings
+		iq decay --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# Drive the clamp through a harvester's steps: +10 dBm cut to -10 dBm, and a -5 dBm charge from zero
+sequences: setup extract
+	signoff sim $(CONFIG) stepdown --corner tt,ss,ff --out build/sequences/stepdown
+	signoff sim $(CONFIG) charge --corner tt,ss,ff --at pin_dbm=-5 --out build/sequences/charge_m5
 
 # Redraw the charge plot from the last `make demo`
 plots:

@@ -30,11 +30,18 @@ XMH gate hold vss vss sg13_hv_nmos w=10u l=1u ng=1
 XMI hold sense vss vss sg13_hv_nmos w=10u l=1u ng=1
 
 * Hold release
-* On a slow charge sense follows the stack's middle node through XRS, which releases the hold at
-* a 1.3 to 1.7 V rail. On a fast rise the middle node lags the rail by volts, because XM1 charges
-* XM2's gate on about 1 uA. XCS then lifts sense by XCS*XRS times the rail's slope (0.1 V at the
-* 3.5 V/us of a -5 dBm charge, half the rail at +10 dBm), so the hold releases near the same rail.
-XCS rail sense cap_cmim w=6u l=6u
+* Above an offset of 1.4 to 1.7 V the stack and pull-down set the gate at about half the rail, and
+* XCC against the gate's own capacitance divides a fast rail change by about the same ratio, so once
+* the hold lets go the gate is a compensated divider. Released at the offset, the gate starts on its
+* DC line. Released later, it starts low and the rail overshoots; released earlier, it starts high
+* and the rail is held low; either error decays only with the divider's time constant of about
+* 10 us. On a slow charge sense follows the stack's middle node through XRS, which releases the
+* hold at a 1.3 to 1.7 V rail. On a fast rise the middle node lags the rail by volts, because XM1
+* charges XM2's gate on about 1 uA. XCS then lifts sense by XCS*XRS times the rail's slope, so the
+* hold releases near the same rail. 6.5 um (63 fF) is sized on the drawn cell, where sense carries
+* about 17 fF of wiring to vss: in block runs of the drawn cell on a 17 V/us rise, 6 um released
+* late (0.1 V of overshoot at the slow corner) and 7 um early (a rail held low and creeping).
+XCS rail sense cap_cmim w=6.5u l=6.5u
 XRS sense middle vss rhigh w=0.5u l=185u b=0 m=1
 
 .ends clamp_drive

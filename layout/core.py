@@ -307,12 +307,12 @@ CLAMP_DRIVE = [
     ("M1", "nmos", {"w": 1.25, "l": 30, "ng": 1}, ["rail", "rail", "middle", "vss"]),
     ("M2", "nmos", {"w": 1.25, "l": 30, "ng": 1}, ["middle", "middle", "gate", "vss"]),
     ("R1", "rhigh", {"w": 0.5, "l": 1000}, ["gate", "pull1"]),
-    ("R2", "rhigh", {"w": 0.5, "l": 1000}, ["pull1", "vss"]),
+    ("R2", "rhigh", {"w": 0.5, "l": 1000}, ["vss", "pull1"]),     # pull1 joins R1 at the far end
     ("CC", "cmim", {"w": 19, "l": 19}, ["rail", "gate"]),
     ("CH", "cmim", {"w": 10, "l": 10}, ["rail", "hold"]),
     ("MH", "nmos", {"w": 10, "l": 1, "ng": 1}, ["gate", "hold", "vss", "vss"]),
     ("MI", "nmos", {"w": 10, "l": 1, "ng": 1}, ["hold", "sense", "vss", "vss"]),
-    ("CS", "cmim", {"w": 6, "l": 6}, ["rail", "sense"]),
+    ("CS", "cmim", {"w": 6.5, "l": 6.5}, ["rail", "sense"]),
     ("RS", "rhigh", {"w": 0.5, "l": 185}, ["sense", "middle"]),
 ]
 CLAMP_SHUNT = [
@@ -426,8 +426,13 @@ def block(layout, name, table, ports):
             terminals.append((net, [left, pad[1], left + RISER, pad[3]], RISER))
         row_right = max(row_right, rx + length + 2.0)
 
+    # Each track runs only between its own terminals, and a port's on to the left edge, so that no
+    # net runs beside another along the resistors
+    track_left = {}
     for net in nets:
-        canvas.rect("Metal4", -3.0, track_y[net] - TRACK / 2, row_right, track_y[net] + TRACK / 2)
+        xs = [x for other, land, width in terminals if other == net for x in (land[0], land[0] + width)]
+        track_left[net] = -3.0 if net in ports else min(xs) - 0.5
+        canvas.rect("Metal4", track_left[net], track_y[net] - TRACK / 2, max(xs) + 0.5, track_y[net] + TRACK / 2)
 
     # Risers from every terminal to its track
     for net, land, width in terminals:
@@ -443,7 +448,7 @@ def block(layout, name, table, ports):
     # Name the inner nets, which the rail benches probe
     for net in nets:
         if net not in ports:
-            canvas.name("Metal4", net, -2.0, track_y[net])
+            canvas.name("Metal4", net, track_left[net] + 0.5, track_y[net])
     return top
 
 
