@@ -52,12 +52,15 @@ crossings: setup extract
 
 # Drive the clamp through a harvester's steps: +10 dBm cut to -10 dBm, and a -5 dBm charge from zero
 sequences: setup extract
-	signoff sim $(CONFIG) stepdown --corner tt,ss,ff --out build/sequences/stepdown
+	@for corner in tt ss ff; do \
+		signoff sim $(CONFIG) stepdown --corner $$corner --out build/sequences/stepdown_$$corner || exit 1; \
+	done
 	signoff sim $(CONFIG) charge --corner tt,ss,ff --at pin_dbm=-5 --out build/sequences/charge_m5
 
 # Redraw the charge plot from the last `make demo`
 plots:
 	PYTHONPATH=. $(PYTHON) doc/plots/plot_charge.py build/signoff/alfrec.sim.charge/spec/charge/tt_pin_dbm_-10.0/charge.dat doc/plots/charge_tt.png
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) doc/plots/plot_layout.py build/gds doc/plots/core_layout.png
 
 # Draw the multiplier and the clamp into build/gds
 layout:

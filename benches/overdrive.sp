@@ -27,6 +27,8 @@ set wr_vecnames
 option numdgt=7
 save v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.gate)
 + v(xfe.xclamp.xdrive.hold) v(xfe.xclamp.xdrive.middle) v(xfe.xclamp.xdrive.pull1)
++ v(xfe.xclamp.xdrive.pull2) v(xfe.xclamp.xdrive.pull3) v(xfe.xclamp.xdrive.pull4)
++ v(xfe.xclamp.xdrive.pull5) v(xfe.xclamp.xdrive.pull6) v(xfe.xclamp.xdrive.pull7)
 + v(xfe.xclamp.xdrive.sense) v(xfe.xcomp.first) v(xfe.xcomp.mirror) v(xfe.xcomp.pgbar)
 + v(xfe.xcomp.pgslow) v(xfe.xcomp.second) v(xfe.xcomp.tail) v(xfe.xdiv.lower1) v(xfe.xdiv.lower2)
 + v(xfe.xdiv.lower3) v(xfe.xdiv.pgb) v(xfe.xdiv.tap) v(xfe.xdiv.upper1) v(xfe.xdiv.upper2)
@@ -37,6 +39,8 @@ tran 137p 15u 0 34p
 rusage totcputime
 wrdata overdrive.dat v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.gate)
 + v(xfe.xclamp.xdrive.hold) v(xfe.xclamp.xdrive.middle) v(xfe.xclamp.xdrive.pull1)
++ v(xfe.xclamp.xdrive.pull2) v(xfe.xclamp.xdrive.pull3) v(xfe.xclamp.xdrive.pull4)
++ v(xfe.xclamp.xdrive.pull5) v(xfe.xclamp.xdrive.pull6) v(xfe.xclamp.xdrive.pull7)
 + v(xfe.xclamp.xdrive.sense) v(xfe.xcomp.first) v(xfe.xcomp.mirror) v(xfe.xcomp.pgbar)
 + v(xfe.xcomp.pgslow) v(xfe.xcomp.second) v(xfe.xcomp.tail) v(xfe.xdiv.lower1) v(xfe.xdiv.lower2)
 + v(xfe.xdiv.lower3) v(xfe.xdiv.pgb) v(xfe.xdiv.tap) v(xfe.xdiv.upper1) v(xfe.xdiv.upper2)

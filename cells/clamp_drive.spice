@@ -7,12 +7,18 @@
 XM1 rail rail middle vss sg13_hv_nmos w=1.25u l=30u ng=1
 XM2 middle middle gate vss sg13_hv_nmos w=1.25u l=30u ng=1
 
-* Gate pull-down, about 5.6 Mohm of rhigh in two units
+* Gate pull-down, about 5.6 Mohm of rhigh in eight 250 um units
 * The stack current that it sets (50 to 150 nA) gives the gate node the conductance to settle in a
 * few us against about 1.2 pF. More current would raise the leakage at 1.8 V (fast, 70 C), which
-* is 85 nA against 200 nA.
-XR1 gate pull1 vss rhigh w=0.5u l=1000u b=0 m=1
-XR2 pull1 vss vss rhigh w=0.5u l=1000u b=0 m=1
+* is 85 nA against 200 nA. The units fold the resistor to the width of the device row.
+XR1 gate pull1 vss rhigh w=0.5u l=250u b=0 m=1
+XR2 pull1 pull2 vss rhigh w=0.5u l=250u b=0 m=1
+XR3 pull2 pull3 vss rhigh w=0.5u l=250u b=0 m=1
+XR4 pull3 pull4 vss rhigh w=0.5u l=250u b=0 m=1
+XR5 pull4 pull5 vss rhigh w=0.5u l=250u b=0 m=1
+XR6 pull5 pull6 vss rhigh w=0.5u l=250u b=0 m=1
+XR7 pull6 pull7 vss rhigh w=0.5u l=250u b=0 m=1
+XR8 pull7 vss vss rhigh w=0.5u l=250u b=0 m=1
 
 * Rail-to-gate coupling
 * XCC (0.54 pF) and the shunt's Cgd give the gate about half of a fast rail change, the slope of
@@ -38,10 +44,10 @@ XMI hold sense vss vss sg13_hv_nmos w=10u l=1u ng=1
 * 10 us. On a slow charge sense follows the stack's middle node through XRS, which releases the
 * hold at a 1.3 to 1.7 V rail. On a fast rise the middle node lags the rail by volts, because XM1
 * charges XM2's gate on about 1 uA. XCS then lifts sense by XCS*XRS times the rail's slope, so the
-* hold releases near the same rail. 6.5 um (63 fF) is sized on the drawn cell, where sense carries
-* about 17 fF of wiring to vss: in block runs of the drawn cell on a 17 V/us rise, 6 um released
-* late (0.1 V of overshoot at the slow corner) and 7 um early (a rail held low and creeping).
-XCS rail sense cap_cmim w=6.5u l=6.5u
+* hold releases near the same rail. XCS is sized on the drawn cell, where sense carries about 21 fF
+* of wiring to vss. In block runs of that cell on a 5 V/us rise, 6.5 um released late and the rail
+* overshot its settled value by 46 mV at the slow corner.
+XCS rail sense cap_cmim w=6.8u l=6.8u
 XRS sense middle vss rhigh w=0.5u l=185u b=0 m=1
 
 .ends clamp_drive

@@ -33,7 +33,9 @@ XMK vbp kick vss vss sg13_hv_nmos w=0.5u l=1u ng=1
 * Start the core on a fast ramp
 * CK lifts bump with the rail. It has its own node so that the leaker does not load the coupling.
 XCK rail bump cap_cmim w=5u l=5u
-XMDF bump vref vss vss sg13_hv_nmos w=0.3u l=4u ng=1
+* MDF is short so that it empties CK while vref is still rising. At l=4u it held MKF on at ss and 0 C
+* until vref had reached its final value, and the overdriven core then lifted vref 8% above it.
+XMDF bump vref vss vss sg13_hv_nmos w=0.3u l=1.5u ng=1
 XMKF vbp bump vss vss sg13_hv_nmos w=0.5u l=1u ng=1
 
 * Add wire loads

@@ -306,13 +306,20 @@ def multiplier(layout):
 CLAMP_DRIVE = [
     ("M1", "nmos", {"w": 1.25, "l": 30, "ng": 1}, ["rail", "rail", "middle", "vss"]),
     ("M2", "nmos", {"w": 1.25, "l": 30, "ng": 1}, ["middle", "middle", "gate", "vss"]),
-    ("R1", "rhigh", {"w": 0.5, "l": 1000}, ["gate", "pull1"]),
-    ("R2", "rhigh", {"w": 0.5, "l": 1000}, ["vss", "pull1"]),     # pull1 joins R1 at the far end
+    # pull-down folded into units that alternate ends, so each inner node joins its pair at one end
+    ("R1", "rhigh", {"w": 0.5, "l": 250}, ["gate", "pull1"]),
+    ("R2", "rhigh", {"w": 0.5, "l": 250}, ["pull2", "pull1"]),
+    ("R3", "rhigh", {"w": 0.5, "l": 250}, ["pull2", "pull3"]),
+    ("R4", "rhigh", {"w": 0.5, "l": 250}, ["pull4", "pull3"]),
+    ("R5", "rhigh", {"w": 0.5, "l": 250}, ["pull4", "pull5"]),
+    ("R6", "rhigh", {"w": 0.5, "l": 250}, ["pull6", "pull5"]),
+    ("R7", "rhigh", {"w": 0.5, "l": 250}, ["pull6", "pull7"]),
+    ("R8", "rhigh", {"w": 0.5, "l": 250}, ["vss", "pull7"]),
     ("CC", "cmim", {"w": 19, "l": 19}, ["rail", "gate"]),
     ("CH", "cmim", {"w": 10, "l": 10}, ["rail", "hold"]),
     ("MH", "nmos", {"w": 10, "l": 1, "ng": 1}, ["gate", "hold", "vss", "vss"]),
     ("MI", "nmos", {"w": 10, "l": 1, "ng": 1}, ["hold", "sense", "vss", "vss"]),
-    ("CS", "cmim", {"w": 6.5, "l": 6.5}, ["rail", "sense"]),
+    ("CS", "cmim", {"w": 6.8, "l": 6.8}, ["rail", "sense"]),
     ("RS", "rhigh", {"w": 0.5, "l": 185}, ["sense", "middle"]),
 ]
 CLAMP_SHUNT = [

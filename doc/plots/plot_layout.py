@@ -10,12 +10,12 @@ GDS = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
 PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/core_layout.png"
 LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
-# Gather both cells into one layout, the multiplier above the clamp
+# Gather the drawn cells into one layout, the multiplier above the clamp
 core = db.Layout()
 core.dbu = 0.001
 top = core.create_cell("core")
 y = 0
-for name in ("clamp", "multiplier"):
+for name in ("clamp_shunt", "clamp_drive", "multiplier"):
     print(f"reading {name}")
     part = db.Layout()
     part.read(os.path.join(GDS, f"{name}.gds"))
@@ -27,7 +27,7 @@ for name in ("clamp", "multiplier"):
     y += bbox.height() + 20000
 
 # Draw with the kit's layer colours
-merged = os.path.join(os.path.dirname(PNG), "core_layout.gds")
+merged = os.path.join(GDS, "core_layout.gds")
 core.write(merged)
 view = lay.LayoutView()
 view.load_layout(merged, True)
