@@ -14,7 +14,11 @@ CLOAD pg 0 20f
 
 .control
 set num_threads=1
-tran 0.5u 5m 0 0.5u
+* Steps of at most 50 ns through the pg edges
+* With 0.5 us steps the solver met the regenerative release in one step and stopped with a timestep
+* too small at some mismatch samples (ss samples 5 and 36). The same samples run through with trap,
+* with reltol 1e-3, or with this limit.
+tran 0.5u 5m 0 50n
 
 * Write rail and pg on a uniform grid
 linearize v(rail) v(pg)
