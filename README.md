@@ -21,7 +21,10 @@ The front end runs from its own rail and has no supply pin.
 ## Results
 
 The figures below are from one whole sign-off run of this revision (`signoff run
-signoff/alfrec.toml`, as `make test` runs it) at the corners of the specification: tt (27 C), ss
+signoff/alfrec.toml`, as `make test` runs it). In that run the -10 dBm charge at ss ran out of its
+30 minutes beside other runs on the same cores, so its figures (rail_m10dbm, settle_m10dbm, main
+and pg_dip_m10dbm at ss) are from `signoff sim signoff/alfrec.toml charge --corner ss` on the same
+revision. The corners are those of the specification: tt (27 C), ss
 (0 C, res and cap wcs) and ff (70 C, res and cap bcs). The multiplier and the clamp are simulated
 as extracted from their layout, with the n-well junctions added (`make extract`). The reference,
 divider, comparator and L-match cmim are schematic, with the kit's junction areas and estimated wire
@@ -30,50 +33,51 @@ loads. No figure comes from the model yet. The worst corner is given.
 | row | limit | figure | worst corner | view | status |
 |---|---|---|---|---|---|
 | rail_m10dbm | at least 1.8 V | 2.307 V | ff | extracted core | met |
-| settle_m10dbm | at most 30 us | 8.19 us | ss | extracted core | met |
-| main_tt | at most 30 us (t_pg) | 3.22 us | tt | extracted core | met |
-| main | at most 30 us (t_pg) | 3.99 us | ss | extracted core | met |
-| pce_m10dbm | at least 15 % | 11.70 % | tt | extracted core | open |
-| clamp_p10dbm | at most 3.3 V | 3.396 V | ss | extracted core | open |
-| stress_p10dbm | at most 3.6 V | 3.397 V | ss | extracted core | met |
+| settle_m10dbm | at most 30 us | 10.03 us | ss | extracted core | met |
+| main_tt | at most 30 us (t_pg) | 3.17 us | tt | extracted core | met |
+| main | at most 30 us (t_pg) | 3.92 us | ss | extracted core | met |
+| pce_m10dbm | at least 15 % | 11.73 % | tt | extracted core | open |
+| clamp_p10dbm | at most 3.3 V | 3.140 V | ss | extracted core | met |
+| stress_p10dbm | at most 3.6 V | 3.140 V | ss | extracted core | met |
 | pg_rise | 1.25 to 1.75 V | 1.558 V (ss), 1.425 V (ff) | ss, ff | schematic | met |
 | pg_hyst | at least 100 mV | 145.5 mV | ff | schematic | met |
-| pg_rise_mc (40 samples, ss) | 1.25 to 1.75 V | met over 40 samples | ss | schematic | met |
-| pg_hyst_mc (40 samples, ss) | at least 100 mV | met over 40 samples | ss | schematic | met |
+| pg_rise_mc (40 samples, ss) | 1.25 to 1.75 V | 1.483 to 1.633 V | ss | schematic | met |
+| pg_hyst_mc (40 samples, ss) | at least 100 mV | 153.0 mV | ss | schematic | met |
 | iq_2v0 | at most 700 nA | 572.9 nA | tt | extracted core | met |
 | clamp_leak | at most 200 nA | 85.0 nA | ff | extracted clamp | met |
-| ref_startup | at most 1.25 V | 1.043 V | ff, 10 us ramp | schematic | met |
-| clamp_stability | at least 45 deg | 100.5 deg | ss, 1 mA | extracted clamp | met |
+| ref_startup | at most 1.25 V | 1.081 V | ss, 10 us ramp | schematic | met |
+| clamp_stability | at least 45 deg | 100.3 deg | ss, 1 mA | extracted clamp | met |
 | model_agreement | at most 10 % | not built |  |  | open |
 | rail_m14dbm (stretch) | at least 1.8 V | 1.059 V | ss | extracted core | missed |
-| pce_m8dbm (stretch) | at least 25 % | 16.41 % | tt | extracted core | missed |
+| pce_m8dbm (stretch) | at least 25 % | 16.40 % | tt | extracted core | missed |
 
 The project's own rows in the same run:
 
 | row | limit | figure | worst corner |
 |---|---|---|---|
-| clamp_step_p10dbm | at most 3.3 V | 3.188 V | ss |
-| stress_step_p10dbm | at most 3.6 V | 3.188 V | ss |
-| clamp_step_overshoot | at most 20 % | 2.60 % | tt, 10 uA |
-| clamp_leak_mc (20 samples, ff) | at most 200 nA | 86.9 nA | ff |
+| clamp_step_p10dbm | at most 3.3 V | 3.153 V | ss |
+| stress_step_p10dbm | at most 3.6 V | 3.153 V | ss |
+| clamp_step_overshoot | at most 20 % | 0.03 % | ff, 100 uA |
+| clamp_leak_mc (20 samples, ff) | at most 200 nA | 87.7 nA | ff |
 | pg_release_decay | at least 1.2 V | 1.226 V | ff |
 | pg_release_dropout | at least 1.2 V | 1.226 V | ff |
-| pg_reassert_dropout | at least 1.25 V | 1.892 V | ff |
-| ref_startup_mc (20 samples, ss) | at most 1.25 V | 0.923 V | ss |
-| pg_dip_m10dbm | at most 50 mV | 3.30 mV | ss |
+| pg_reassert_dropout | at least 1.25 V | 1.897 V | ff |
+| ref_startup_mc (20 samples, ss) | at most 1.25 V | 1.179 V | ss, 10 us ramp |
+| pg_dip_m10dbm | at most 50 mV | 3.23 mV | ss |
 
-The drawn blocks have their own configurations. `signoff run signoff/multiplier.toml` and `signoff
-run signoff/clamp.toml` each ended SIGNOFF PASS in this revision: zero DRC errors, LVS matched, and
-the block rows multiplier_rail and clamp_rail_100ua met at every corner. The planted layout fault
+The drawn blocks have their own configurations. `signoff run signoff/clamp.toml` ended SIGNOFF PASS
+in this revision and `signoff run signoff/multiplier.toml` in the previous one, whose multiplier is
+unchanged: zero DRC errors, LVS matched, and the block rows multiplier_rail and clamp_rail_100ua met
+at every corner. The planted layout fault
 (one diode's well on its source) is caught by LVS, and the planted circuit fault (the comparator's
 pull-up on a mistyped net) fails pg_rise.
 
 ![Rail and pg at -10 dBm, tt](doc/plots/charge_tt.png)
 
-The charge plot is from the first circuit and has not been redrawn for this revision.
 Rows marked open are on signoff/pending with their reason. The efficiency row is missed after four
-recorded attempts (Alfrec design notes, Record of attempts). The model, the datasheet, the crossings
-record and the power split at ss are later work.
+recorded attempts (Alfrec design notes, Record of attempts). The model and the datasheet are later
+work. The crossings of the specification's ranges, the clamp's harvester steps and the error budget
+are recorded in the design notes.
 
 ![Core layout](doc/plots/core_layout.png)
 

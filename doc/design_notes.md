@@ -110,8 +110,27 @@ In the extracted run this is about 1.0 dB of matching, 8.2 dB in the multiplier 
 quiescent load. The ideal Dickson output 2n Vp k - n Iout/(f C) splits the multiplier's share. With
 Vp = 0.68 V, Iout = 16 uA and C = 3 pF the stage resistance costs about 23 mV of the rail, the
 coupling ratio (0.95) about 0.27 V, and the diode drop (about 0.55 V a diode) the rest, so the
-diode drop is nearly all of the multiplier's loss. The same split at ss into 1 Mohm (second part of
-`make power-split`) is not run yet.
+diode drop is nearly all of the multiplier's loss.
+
+The same split at ss, -10 dBm into 1 Mohm || 10 pF (`make power-split`, second part, extracted
+multiplier and clamp of the previous layout revision, whose clamp draws the same DC current, rail
+preset to 2.75 V, 10 us). The rail reads 2.765 V, and the two halves of the last 1000 cycles differ
+by 4.4 mV.
+
+| share (uW) | ss, 1 Mohm |
+|---|---|
+| reflected | 28.01 |
+| inductor (Q 40) | 32.55 |
+| multiplier | 24.25 |
+| other blocks | 7.55 |
+| load | 7.64 |
+
+The multiplier delivers only 5.5 uA here, so its input resistance is far above the 50 kohm point
+that the L-match is tuned for. A quarter of the power is reflected, and the inductor's series
+resistance takes a third, because the network carries the reactive current of a 0.93 V swing at
+rfin. The other blocks draw 2.73 uA at 2.77 V, as much as the load. The clamp alone draws 1.6 uA
+at 2.8 V at ss (a DC sweep of its schematic), so its onset is part of that share. The rail is still 0.96 V above the 1.8 V limit, so at ss the
+sensitivity is set by the diode drop against that swing, not by the load.
 
 
 ## Run time (design review R4)
@@ -196,23 +215,74 @@ by a 54 fF cmim onto its sense node. The shunt is a cell of its own (clamp_shunt
 clampstab bench can break the loop at its gate with a two-injection probe. The overdrive bench now
 runs 15 us, and alfrec.stress gives no figure from a run whose rail still moves at its end.
 
-Whole sign-off run of this revision, extracted core:
+Whole sign-off run of this revision, extracted core (the charge at ss from its own `signoff sim`
+run, see the README):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| overdrive, highest rail (V) | 3.198 | 3.396 | 2.804 |
-| overdrive, settled rail at 15 us (V) | | 3.128 | |
-| overstep, highest rail (V) | 2.986 | 3.188 | 2.768 |
-| charge at -10 dBm, t_settle (us) | 5.17 | 8.19 | 3.78 |
+| overdrive, highest rail (V) | 2.937 | 3.140 | 2.723 |
+| overdrive, mean rail over the last us (V) | 2.923 | 3.126 | 2.709 |
+| overstep, highest rail (V) | 2.959 | 3.153 | 2.742 |
+| charge at -10 dBm, t_settle (us) | 7.55 | 10.03 | 6.67 |
 | clamp leakage at 1.8 V (nA) | 25.9 | 14.4 | 85.0 |
-| clampstab phase margin at 10 uA, 100 uA, 1 mA (deg) | 105.9, 102.1, 101.7 | 103.7, 100.7, 100.5 | 109.0, 103.9, 103.2 |
+| clampstab phase margin at 10 uA, 100 uA, 1 mA (deg) | 105.8, 102.1, 101.5 | 103.8, 100.7, 100.3 | 108.6, 103.9, 103.1 |
 
-The locked row clamp_p10dbm is missed at ss. The rail reaches 3.38 V within 0.2 us of +10 dBm
-arriving on a discharged rail (17 V/us), because the gate hold releases only at a 2.4 V rail, and
-it then falls to 3.13 V over about 8 us as the stack catches up. Two scratch overdrive runs at ss
-with the shunt widened to 750 and 1000 um gave 3.393 and 3.394 V, so the shunt's size is not the
-cause. The next attempt is a larger hold-release cmim, which lets the coupling act on more of the
-rail's rise. The clamp's settling at -5 dBm is to be recorded in the crossings run.
+### Record of attempts: clamp_p10dbm (3.3 V at +10 dBm, every corner)
+
+With the clamp above, the whole sign-off run missed the row at ss (3.396 V on the extracted core).
+The rail reached 3.38 V within 0.2 us of +10 dBm arriving on a discharged rail (17 V/us), because
+the gate hold released only at a 2.4 V rail, and it then fell to 3.13 V over about 8 us.
+
+1. Shunt widened to 750 and 1000 um (scratch overdrive runs at ss, extracted core): 3.393 and
+   3.394 V. The shunt's size is not the cause.
+2. Larger hold-release coupling (scratch overdrive runs at ss with the clamp_drive schematic in the
+   extracted core). XCS of 7, 8.5 and 12 um released the hold at a 1.6, 1.3 and 1.05 V rail. The
+   gate then stood above its DC value, and the rail was held at 2.0 to 1.4 V and crept up at under
+   0.1 V/us, so it still moved at 15 us and no figure was given. A capacitive divider on sense (XCS
+   8 or 9 um over 10 or 12 um to vss, XRS 500 um) released later and gave 3.84 and 3.93 V. These
+   runs showed what the release must meet. Above an offset of 1.43 V (ff), 1.59 V (tt) and 1.72 V
+   (ss) the stack and the pull-down set the gate at about 0.5 of the rail (DC sweep of the clamp
+   alone), and XCC against the gate's capacitance divides a fast change by about the same ratio.
+   Released at the offset, the gate starts on its DC line. Any other release leaves a charge error
+   on XCC that decays with the divider's time constant, about 10 us (3.8 Mohm against 2.5 pF).
+3. The drawn cell (this revision). A block run of the clamp fed from 8 V through 13 kohm into 28
+   pF, which rises at about 17 V/us like +10 dBm, peaked at 3.55 V at ss with the extracted
+   clamp_drive and did not overshoot with its schematic (3.185 V settled). Every Metal4 net track
+   of the drawn cell ran the full 1000 um length of the pull-down resistors, which put 30 to 74 fF
+   on gate, hold, middle and sense, and 38 fF from hold to sense, so sense rose late. The tracks
+   now run only between their own terminals, the pull-down is folded into eight 250 um units, and
+   XCS is 6.8 um for the 21 fF that sense still carries. The block run then settles at 3.185 V
+   without overshoot at ss. On the extracted core the overdrive bench now gives 3.140 V at ss, and the
+   rail reaches 2.90 V within 0.2 us and rises to its settled 3.126 V without overshoot (table
+   above). The row is met.
+
+### The clamp through a harvester's steps
+
+`make sequences` drives the front end through the steps that the rows do not cover: +10 dBm from
+zero cut to -10 dBm after 8 us (stepdown bench, 30 us, 1 Mohm || 10 pF), and a -5 dBm charge from
+zero (charge bench). The overstep bench covers the step up, and the decay and dropout benches cover
+the input removed and dropped.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| stepdown, rail before the cut (V) | 2.914 | 3.108 | 2.703 |
+| stepdown, lowest rail after the cut (V) | 2.531 | 2.642 | 2.286 |
+| stepdown, settled rail at 30 us (V) | 2.558 (still rising 1 mV/us) | 2.643 | 2.315 |
+| -5 dBm charge, settled rail (V) | 2.699 | 2.920 | 2.449 |
+| -5 dBm charge, t_settle (us) | 2.05 | 2.68 | 2.99 |
+| -5 dBm charge, t_pg (us) | 1.98 | 2.35 | 1.64 |
+
+The stepdown figures and the -5 dBm figures at ff are from `make sequences` on this revision. Its
+-5 dBm charges at tt and ss ran out of time beside a whole sign-off run on the same cores, so those
+two columns are from scratch runs of the same clamp with the reference before its last start-up
+change (`signoff sim signoff/alfrec.toml charge --at pin_dbm=-5`). After the cut the shunt still
+carries the +10 dBm current for a moment, so the rail falls below its -10 dBm value by up to 30 mV
+and comes back within about 8 us, with pg high throughout. At ss the rail then stays at 2.643 V,
+0.12 V below the 2.760 V that the same input gives on a charge from zero, with the clamp's gate on
+its DC line in both. A scratch run of the same step with the reference's start-up before its last
+change settled at 2.755 V, and a rail step of the reference, divider and comparator alone shows no
+change in their current, so the cause of this history is not found yet. At -5 dBm the rail settles within 3 us
+at every corner, where the first clamp took 30 us.
 
 ## Power-good on a decaying rail (design review C1 and C3)
 
@@ -247,7 +317,38 @@ from the kit's n-well junction figures at 0 V (29.5 fF a diode well), because Ma
 rules for this kit leave the well junction out. Each well is therefore counted once. wells.py also
 merges Magic's finger-by-finger transistors into one device a drawn transistor, which cut the
 time a simulated microsecond of the RF benches from 30 to 39 CPU-seconds to about 22. In this revision both configurations of the drawn blocks ended SIGNOFF
-PASS (zero DRC errors, LVS matched). The layout picture still shows the clamp of the first circuit.
+PASS (zero DRC errors, LVS matched). In the clamp_drive cell each Metal4 net track runs only between
+its own terminals, and the 5.6 Mohm pull-down is folded into eight 250 um units that alternate ends,
+so the cell is 28051 um2 and no net runs beside another along the resistors (record of attempts for
+clamp_p10dbm). `make plots` redraws the layout picture from build/gds.
+
+## Crossings of the specification's ranges
+
+`make crossings` runs each block's shortest bench once at the crossings that the specification's
+ranges allow (benches/crossings/crossings.toml, extracted multiplier and clamp, no mismatch). The
+crossings are ss_cold_high (ss, 0 C, 3.3 V, wcs passives), ff_hot_low (ff, 70 C, 1.8 V, bcs),
+ss_bcs (ss, 0 C, 1.8 V, bcs) and ff_wcs (ff, 70 C, 3.3 V, wcs). The rows of that configuration
+carry the specification's and the project's limits. Figures of the run of this revision:
+
+| figure | limit | ss_cold_high | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| multiplier alone, rail (V) | at least 0.45 | 0.530 | 1.003 | 0.514 | 1.020 |
+| clamp alone, rail at 100 uA (V) | at most 3.3 | 3.007 | 2.547 | 3.153 | 2.398 |
+| clamp leakage at 1.8 V (nA) | at most 200 | 14.4 | 85.0 | 19.0 | 146.4 |
+| reference start-up, 10 us ramp (V) | at most 1.25 | 0.923 | 0.867 | 1.098 | 1.106 |
+| reference start-up, 1 ms ramp (V) | at most 1.25 | 0.911 | 0.853 | 0.919 | 0.846 |
+| pg rising threshold (V) | 1.25 to 1.75 | 1.558 | 1.425 | 1.590 | 1.388 |
+| pg hysteresis (mV) | at least 100 | 159.9 | 145.5 | 162.5 | 142.5 |
+| rail at pg release on a decay (V) | at least 1.2 | 1.346 | 1.226 | 1.365 | 1.201 |
+| current at the crossing's rail, no input (nA) | printed only | 1.28 mA | 774.0 | 568.2 | 8.02 mA |
+
+Every row holds. The first run of this set found the reference start-up at 1.303 V at
+ss_cold_high, mended since (design failures below), and the 20 mismatch samples at that crossing
+were then run from the sign-off's sample decks with the rail ramped to 3.3 V: all start by 0.932 V.
+The pg release at ff_wcs keeps only 1 mV of margin over 1.2 V, because fast devices with slow
+passives put the falling threshold at its lowest. The current at 3.3 V is the clamp conducting, as
+designed, and at ff_hot_low the 774 nA at 1.8 V is above the 700 nA that the specification sets at
+2.0 V and typical only, so it is given for the record.
 
 ## CPU time of the RF benches
 
@@ -255,7 +356,9 @@ From the whole sign-off run of this revision (8 cores, with other runs on the ma
 a run: charge (45 us) about 15 to 17 CPU-minutes at each corner and input, pce (8 us) about 3,
 overdrive and overstep (15 us) about 6 to 9, decay about 1 and dropout about 2. The whole run took
 2090 s of wall time and 177 CPU-minutes, above the 30 minutes aimed at, because the three -14 dBm
-charge runs were started last.
+charge runs were started last. The whole run of the present revision shared the machine with the
+crossings and sequences runs, and its -10 dBm charge at ss ran past its 30 minutes there, so its
+times are not given. pgthresh now steps at most 50 ns, which lengthens its runs; their time was not measured apart.
 
 ## Design failures
 
@@ -275,6 +378,9 @@ Each entry gives what was seen, its cause and the fix.
 | clamp | A 5.4 pF rail-to-gate cmim alone fixed the step (2.83 V at ss) but stalled a charge from zero at 0.8 to 1.1 V. | The coupling lifted the gate by half the rail while the stack's DC gate was still near 0 V. | A gate hold (XMH) powered from the rail through 0.22 pF (XCH), released by the stack's middle node (XMI) at a 1.3 to 1.7 V rail. |
 | clamp | With a weaker hold (XCH 50 fF) the rail stalled near 0.8 V for microseconds. | XMH was too weak at a low rail. | XCH 0.22 pF and XMH 10/1 um. |
 | clamp | With a 0.5/10 um release device, +10 dBm from 0 V at ss released the hold only at 3.1 V, and the rail peaked at 3.28 V. | XMI must sink XCH's current at about 17 V/us. | XMI 2/2 um, with the slope boost kept. |
+| clamp | The drawn clamp reached 3.396 V at ss at +10 dBm from zero, where its schematic settled without overshoot. | Every net track of the drawn cell ran the 1000 um length of the pull-down, which put 30 to 74 fF on gate, hold, middle and sense and 38 fF from hold to sense, so the hold released at a 2.4 V rail. | Tracks between their own terminals only, the pull-down folded into eight units, and XCS 6.8 um for the wiring that sense still carries. |
+| reference | At ss, 0 C with the rail ramped to 3.3 V in 10 us (wcs passives), vref overshot 8 % and came within 5 % only at a 1.303 V rail. With that fixed, 2 of 20 mismatch samples there still overshot, worst 1.285 V. | Both kicks release through a capacitor's current, which grows with the ramp's slope. MDF and MD at l = 4 um emptied bump and kick only once vref had reached its final value, so the core ran flat out until then. | MDF and MD at l = 1.5 um. The crossing's 20 samples (the sign-off's sample decks run with the rail ramped to 3.3 V) then start by 0.932 V. The ss 1.8 V start-up rose (ref_startup_mc at 10 us: 1.087 to 1.179 V), because an earlier release leaves vbn short at low headroom. |
+| pgthresh bench | At ss mismatch samples 36 and 5 the run stopped with a timestep too small on the rail at the falling pg edge. | The solver met the regenerative release within one 0.5 us step. The same samples run through with trap, with reltol 1e-3 or with a 50 ns step limit. | Steps of at most 50 ns in the bench. |
 | clamp | With the hold released at 2.0 to 2.2 V and 2.4 pF of coupling, -10 dBm at ff overshot to 2.64 V and crept down at 3 mV/us (t_settle 37.2 us). | The gate started well below its DC curve and the coupling was larger than the DC slope. | The earlier release and XCC cut to 1.6 pF. ff then settles in 6.7 us. |
 | measurements | The first substrate estimate gave 55 A of well current at -1.03 V (overstep, ss). | An ideal diode law far into forward bias. | The estimate now solves the kit junction's law behind its series resistance (rs of dsub_mod and dsubedge0_mod, re of pnpMPA_mod). |
 | charge bench | A charge run at ss took 23 CPU-minutes, and a looser tolerance moved the rail by 20 % or more. | Gear integration loses charge every RF cycle, and the error builds up over the charge. | Trapezoidal integration, reltol 1e-3 and a 34 ps largest step (run-time table above). |
