@@ -45,8 +45,8 @@ XMI hold sense vss vss sg13_hv_nmos w=10u l=1u ng=1
 * hold at a 1.3 to 1.7 V rail. On a fast rise the middle node lags the rail by volts, because XM1
 * charges XM2's gate on about 1 uA. XCS then lifts sense by XCS*XRS times the rail's slope, so the
 * hold releases near the same rail. XCS is sized on the drawn cell, where sense carries about 21 fF
-* of wiring to vss. In block runs of that cell on a 5 V/us rise, 6.5 um released late and the rail
-* overshot its settled value by 46 mV at the slow corner.
+* of wiring to vss. In block runs of that cell fed from 4.5 V through 20 kohm, 6.5 um released late
+* and the rail overshot its settled value by 46 mV at the slow corner.
 XCS rail sense cap_cmim w=6.8u l=6.8u
 XRS sense middle vss rhigh w=0.5u l=185u b=0 m=1
 

@@ -27,16 +27,18 @@ XML kick vss rail rail sg13_hv_pmos w=0.15u l=800u ng=1
 * On a fast rail edge the leaker's channel charge is drawn from kick, which fell to -1.5 V at 100 V/us
 * and put 4.8 V across the leaker. CL supplies that charge from the rail instead.
 XCL rail kick cap_cmim w=10u l=10u
-* CL lifts kick with a fast rail as well, so MK pulls vbp beside MKF. MD is short so that it empties kick as
-* soon as vref rises. At l=4u MK held the core flat out after MKF had let go, and vref overshot 8% at ss and 0 C.
+* CL lifts kick with a fast rail as well, so MK pulls vbp beside MKF. MD is short so that it empties
+* kick as soon as vref rises. At l=4u MK held the core flat out after MKF had let go, and on a 3.3 V
+* ramp in 10 us at ss and 0 C vref overshot 8% in some mismatch samples.
 XMD kick vref vss vss sg13_hv_nmos w=0.3u l=1.5u ng=1
 XMK vbp kick vss vss sg13_hv_nmos w=0.5u l=1u ng=1
 
 * Start the core on a fast ramp
 * CK lifts bump with the rail. It has its own node so that the leaker does not load the coupling.
 XCK rail bump cap_cmim w=5u l=5u
-* MDF is short so that it empties CK while vref is still rising. At l=4u it held MKF on at ss and 0 C
-* until vref had reached its final value, and the overdriven core then lifted vref 8% above it.
+* MDF is short so that it empties CK while vref is still rising. At l=4u, on a 3.3 V ramp in 10 us at
+* ss and 0 C, it held MKF on until vref had reached its final value, and the overdriven core then
+* lifted vref 8% above it.
 XMDF bump vref vss vss sg13_hv_nmos w=0.3u l=1.5u ng=1
 XMKF vbp bump vss vss sg13_hv_nmos w=0.5u l=1u ng=1
 
