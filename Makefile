@@ -5,7 +5,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/alfrec.toml
 CONFIGS := signoff/multiplier.toml signoff/clamp.toml $(CONFIG)
 
-.PHONY: demo test unit signoff pending sweep-width power-split crossings sequences plots layout extract clean setup
+.PHONY: demo test unit signoff pending sweep-width power-split crossings sequences model model-m20dbm sweep pg-yield noise plots layout extract clean setup
 
 # Install the Python packages that the measurements import
 setup: build/.setup
@@ -14,9 +14,10 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 
-# Run the front end at typical, -10 dBm, 1 Mohm || 10 pF
+# Charge the front end from 0 V at typical, -10 dBm, 1 Mohm || 10 pF, printing the rail and pg as
+# it runs and stopping once the rail has settled (a demonstration, not the sign-off)
 demo: setup extract
-	signoff sim $(CONFIG) charge --corner tt --at pin_dbm=-10
+	$(PYTHON) -m alfrec.demo build/demo
 
 # Run what CI runs: the measurement tests, the drawn core, the whole sign-off of every
 # configuration, then the open items
@@ -57,9 +58,44 @@ sequences: setup extract
 	done
 	signoff sim $(CONFIG) charge --corner tt,ss,ff --at pin_dbm=-5 --out build/sequences/charge_m5
 
-# Redraw the charge plot from the last `make demo`
+# Fit the rail model at every corner into build/model
+model: setup extract
+	@for corner in tt ss ff; do \
+		signoff sim $(CONFIG) modelfit --corner $$corner --out build/model/$$corner || exit 1; \
+	done
+
+# Compare the model with the whole front end at -20 dBm into 1 Mohm, 40 us at each corner
+model-m20dbm: setup extract
+	@for corner in tt ss ff; do \
+		signoff sim $(CONFIG) modellow --corner $$corner --out build/model/m20dbm_$$corner || exit 1; \
+	done
+
+# Sweep the model from -20 to +10 dBm at every corner
+sweep: model
+	$(PYTHON) -m alfrec.sweep build/model/tt/spec/modelfit/tt/fit.json \
+		build/model/ss/spec/modelfit/ss/fit.json build/model/ff/spec/modelfit/ff/fit.json \
+		--out build/model/sweep.csv
+
+# Estimate the power-good yield at low input, slow and 0 C, from the model and 40 threshold samples,
+# with the rail dipping by 3.3 mV as pg asserts (pg_dip_m10dbm at ss)
+pg-yield: model
+	signoff sim $(CONFIG) pgthresh --corner ss --samples 40 --out build/model/pgthresh
+	$(PYTHON) -m alfrec.pgyield build/model/ss/spec/modelfit/ss/fit.json \
+		build/model/pgthresh/spec/values.csv --dip 0.0033
+
+# Estimate the power-good threshold noise from .noise at every corner
+noise: setup
+	@for corner in tt ss ff; do \
+		signoff sim $(CONFIG) noise --corner $$corner --out build/noise/$$corner || exit 1; \
+	done
+
+# Redraw the plots: the charge from the last `make demo`, the power-good thresholds and the
+# transistor points from the last `make test`, the model's lines from the last `make sweep`
 plots:
-	PYTHONPATH=. $(PYTHON) doc/plots/plot_charge.py build/signoff/alfrec.sim.charge/spec/charge/tt_pin_dbm_-10.0/charge.dat doc/plots/charge_tt.png
+	PYTHONPATH=. $(PYTHON) doc/plots/plot_charge.py build/demo/charge.dat doc/plots/charge_tt.png
+	PYTHONPATH=. $(PYTHON) doc/plots/plot_pg_histogram.py build/signoff/alfrec/spec/values.csv doc/plots/pg_histogram.png
+	$(PYTHON) doc/plots/plot_sweep.py build/model/sweep.csv build/signoff/alfrec/spec/values.csv \
+		doc/plots/rail_vs_input.png doc/plots/efficiency_vs_input.png
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) doc/plots/plot_layout.py build/gds doc/plots/core_layout.png
 
 # Draw the multiplier and the clamp into build/gds

@@ -58,7 +58,7 @@ def _is_number(text):
     return True
 
 
-def read(name, columns=(), min_rows=10):
+def read(name, columns=(), min_rows=10, scale="time"):
     path = locate(name)
     if not os.path.isfile(path):
         raise MeasurementError(f"{path}: no such file")
@@ -76,8 +76,8 @@ def read(name, columns=(), min_rows=10):
     names = [field.lower() for field in header.split()]
     if not names or any(_is_number(field) for field in names):
         raise MeasurementError(f"{path}: no header of vector names on the first line")
-    if names[0] != "time":
-        raise MeasurementError(f"{path}: the first column is {names[0]}, not time")
+    if names[0] != scale:
+        raise MeasurementError(f"{path}: the first column is {names[0]}, not {scale}")
 
     # name bare nodes as v(node), since `wrdata FILE allv` writes them without it
     names = [names[0]] + [field if "(" in field or "#" in field else f"v({field})"
@@ -111,11 +111,11 @@ def read(name, columns=(), min_rows=10):
     if data.shape[0] < min_rows:
         raise MeasurementError(f"{path}: cut short, {data.shape[0]} rows, fewer than {min_rows}")
 
-    # check the time axis
+    # check the time axis, or the swept source of a DC sweep
     steps = np.diff(data[:, 0])
     if np.any(steps <= 0):
         row = int(np.argmax(steps <= 0))
-        raise MeasurementError(f"{path}: time does not increase at line {row + 3}")
+        raise MeasurementError(f"{path}: {scale} does not increase at line {row + 3}")
 
     return Waveform(path, names, data)
 

@@ -20,13 +20,18 @@ Cpg pg 0 20f
 * quarter of its CPU time, where gear loses charge every cycle
 .options reltol=1e-3 method=trap
 
+* Run until the rail is flat
+* At -10 dBm the ten-cycle rail moves by under 0.2 mV after 25 us at every corner; at -14 dBm it
+* still climbs 0.7 mV/us at 30 us at ss and 0.23 mV/us at 36 us, inside the end-window test.
+.csparam tstop={pin_dbm > -12 ? 30e-6 : 36e-6}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(rail) v(pg)
-tran 137p 45u 0 34p
+tran 137p $&tstop 0 34p
 linearize v(rail) v(pg)
 wrdata charge.dat v(rail) v(pg)
 .endc

@@ -41,7 +41,7 @@ save v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.gate)
 + v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1) v(xfe.xmult.b2)
 + v(xfe.xmult.b3) v(xfe.xref.bump) v(xfe.xref.kick) v(xfe.xref.nsrc) v(xfe.xref.vbp)
 + v(xfe.xref.vgate)
-tran 137p 26u 0 34p
+tran 137p 20u 0 34p
 rusage totcputime
 wrdata overstep.dat v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.gate)
 + v(xfe.xclamp.xdrive.hold) v(xfe.xclamp.xdrive.middle) v(xfe.xclamp.xdrive.pull1)

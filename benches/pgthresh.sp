@@ -3,6 +3,10 @@
 * Ramp the rail at 1 V/ms through the source resistance
 VRAIL source 0 PWL(0 0 2.5m 2.5 5m 0)
 RSRC source rail 1k
+* Load the rail with the specification's 10 pF
+* Without it the rail is held only through the source resistance, and pg's edges, coupled onto it
+* by the comparator's cmims, stopped the solver (below).
+CRAIL rail 0 10p
 
 * Wire the power-good chain as in the front end
 XREF rail 0 vref vbn reference
@@ -14,11 +18,12 @@ CLOAD pg 0 20f
 
 .control
 set num_threads=1
-* Steps of at most 50 ns through the pg edges
-* With 0.5 us steps the solver met the regenerative release in one step and stopped with a timestep
-* too small at some mismatch samples (ss samples 5 and 36). The same samples run through with trap,
-* with reltol 1e-3, or with this limit.
-tran 0.5u 5m 0 50n
+* Gear steps of up to 0.5 us
+* Without CRAIL the solver stopped with a timestep too small at pg edges of some mismatch samples:
+* with 0.5 us steps at ss samples 5 and 36, with 200 ns at ss 27 and with 100 ns at tt 31. With
+* CRAIL, gear ran all 40 samples at ss, tt and ff, tt sample 31 in a seventh of the CPU time of
+* 50 ns steps; trap still stopped at 2 of 40 ss samples.
+tran 0.5u 5m
 
 * Write rail and pg on a uniform grid
 linearize v(rail) v(pg)

@@ -1,0 +1,651 @@
+"""Rail model of the front end"""
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import asdict, dataclass, field
+
+import numpy as np
+from scipy.optimize import brentq
+
+from alfrec import waveform
+from alfrec.charge import BAND, CYCLES, HORIZON, TAIL
+from alfrec.waveform import MeasurementError, figure, progress
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECKS = os.path.join(ROOT, "benches", "model")
+
+FREQUENCY = 915e6
+OMEGA = 2 * math.pi * FREQUENCY
+STAGES = 4
+SOURCE_OHMS = 50.0
+SERIES_HENRY = 54e-9
+SERIES_Q = 40.0
+PAD_FARAD = 100e-15
+
+# Multiplier block runs
+# Up to 0.85 V at rfin the multiplier drives the two loads of the model's figures, 1 Mohm and
+# 50 kohm, so that each V0 and R0 is the chord through the rails that the figures use. Above that
+# the rail would pass the clamp, so it is held near the clamped range from a source through a
+# small resistor instead. Each entry is (held level, resistor, preset rail).
+BLOCK_POINTS = {
+    0.3: ((0.0, 1e6, 0.01), (0.0, 50e3, 0.002)),
+    0.4: ((0.0, 1e6, 0.1), (0.0, 50e3, 0.03)),
+    0.55: ((0.0, 1e6, 0.7), (0.0, 50e3, 0.3)),
+    0.7: ((0.0, 1e6, 1.8), (0.0, 50e3, 0.6)),
+    0.85: ((0.0, 1e6, 2.5), (0.0, 50e3, 0.9)),
+    1.05: ((1.0, 10e3, 1.6), (2.8, 10e3, 2.95)),
+    1.5: ((1.6, 300.0, 1.75), (3.1, 300.0, 3.2)),
+    2.2: ((1.6, 300.0, 2.05), (3.3, 300.0, 3.65)),
+}
+AMPLITUDES = tuple(sorted(BLOCK_POINTS))
+
+# The agreement points sit between 0.55 and 1.05 V at rfin at every corner, and the rail is
+# interpolated between neighbouring amplitudes only, so the agreement bench fits those alone.
+AGREEMENT_AMPLITUDES = (0.55, 0.7, 0.85, 1.05)
+FIRST_STOP = 0.7e-6
+NEXT_STOP = 0.6e-6
+WINDOW_CYCLES = 183
+BLOCK_CYCLES = 366
+BLOCK_TRIES = 5
+BLOCK_DRIFT = 0.01
+BLOCK_FLOOR = 0.5e-9
+MIN_CURRENT_SPLIT = 0.2
+DEAD_CURRENT = 10e-9
+PUMP_NODES = ("a1", "a2", "a3", "a4", "b1", "b2", "b3")
+
+# Rail loads and mismatch
+SWEEP_STOP = 3.6
+SWEEP_STEP = 0.01
+MISMATCH_DIODES = 40
+MISMATCH_CURRENT = 10e-6
+
+# Figures of the model
+TARGET_RAIL = 1.8
+TARGET_LOAD = 1e6
+SEARCH_DBM = (-30.0, 0.0)
+
+# Whole front end: load capacitor, run length and preset rail per point and corner
+# The presets are settled rails of earlier transistor runs (charge bench at 1 Mohm, preset runs at
+# 50 kohm), never the model's, so the short runs start near their answer. A stale preset shows as
+# a moving end window and gives no figure.
+FRONTEND_POINTS = (
+    {"figure": "err_pct", "label": "m10dbm", "pin_dbm": -10.0, "rload": 1e6, "cload": "10p",
+     "stop": 3.5e-6, "preset": {"tt": 2.55745, "ss": 2.7595, "ff": 2.30737}},
+    {"figure": "err_50k_pct", "label": "50k", "pin_dbm": -10.0, "rload": 50e3, "cload": "10p",
+     "stop": 2.5e-6, "preset": {"tt": 0.76595, "ss": 0.688, "ff": 0.860}},
+)
+
+# The -20 dBm point, near turn-on, whose rail settles too slowly for CI (make model-m20dbm)
+LOW_POINTS = (
+    {"figure": "err_m20dbm_pct", "label": "m20dbm", "pin_dbm": -20.0, "rload": 1e6, "cload": "10p",
+     "stop": 40e-6, "preset": {"tt": 0.05, "ss": 0.05, "ff": 0.05}},
+)
+
+
+# ---- Model ----
+
+def source_amplitude(pin_dbm):
+    """Open-circuit amplitude of a 50 ohm source that has pin_dbm available."""
+    return math.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (pin_dbm / 10))
+
+
+def series_impedance():
+    """Source resistance and the Q 40 inductor in series."""
+    reactance = OMEGA * SERIES_HENRY
+    return SOURCE_OHMS + reactance / SERIES_Q + 1j * reactance
+
+
+def rfin_amplitude(vsource, shunt):
+    """Amplitude at rfin for a source amplitude and the total shunt admittance at rfin."""
+    return abs(vsource / (1 + series_impedance() * shunt))
+
+
+def thevenin(points, stages=STAGES):
+    """V0 and R0 of Vout = n (V0 - R0 Iout) through two (rail, current) points."""
+    (rail_a, current_a), (rail_b, current_b) = points
+    split = abs(current_a - current_b)
+    if split < MIN_CURRENT_SPLIT * max(abs(current_a), abs(current_b)) or split <= 0:
+        raise MeasurementError(
+            f"ill-conditioned fit, the two points carry {current_a * 1e6:.4g} and "
+            f"{current_b * 1e6:.4g} uA")
+    r0 = (rail_b - rail_a) / (stages * (current_a - current_b))
+    v0 = rail_a / stages + r0 * current_a
+    if not (r0 > 0 and v0 > 0):
+        raise MeasurementError(f"ill-conditioned fit, V0 {v0:.4g} V and R0 {r0:.4g} ohm")
+    return v0, r0
+
+
+def closed_form_rail(v0, r0, rload, stages=STAGES):
+    return v0 / (r0 / rload + 1 / stages)
+
+
+def settled_rail(v0, r0, rload, other=None, stages=STAGES, ceiling=None):
+    """Rail where Vout = n (V0 - R0 (Vout/RL + other(Vout)))."""
+    if v0 <= 0:
+        return 0.0
+
+    def excess(rail):
+        drawn = rail / rload + (other(rail) if other else 0.0)
+        return rail - stages * (v0 - r0 * drawn)
+
+    top = stages * v0
+    if ceiling is not None and top > ceiling:
+        if excess(ceiling) < 0:
+            raise MeasurementError(f"the rail would pass {ceiling} V, beyond the swept loads")
+        top = ceiling
+    if excess(top) <= 0:
+        return top
+    return brentq(excess, 0.0, top, xtol=1e-7)
+
+
+@dataclass
+class Fit:
+    corner: str
+    amplitudes: list
+    v0: list
+    r0: list
+    conductance: list
+    conductance_slope: list
+    susceptance: list
+    susceptance_slope: list
+    cmim_farad: float
+    sweep_rail: list
+    clamp_current: list
+    quiescent_current: list
+    vt_sigma: float
+    points: list = field(default_factory=list)
+
+    def save(self, path):
+        with open(path, "w", encoding="ascii") as stream:
+            json.dump(asdict(self), stream, indent=1)
+
+    @classmethod
+    def load(cls, path):
+        try:
+            with open(path, "r", encoding="ascii") as stream:
+                return cls(**json.load(stream))
+        except (OSError, ValueError, TypeError) as error:
+            raise MeasurementError(f"{path}: no fit ({error})") from None
+
+    def check(self, amplitude):
+        low, high = self.amplitudes[0], self.amplitudes[-1]
+        if not low <= amplitude <= high:
+            raise MeasurementError(
+                f"amplitude {amplitude:.4f} V is outside the fitted {low} to {high} V")
+
+    def at(self, name, amplitude):
+        self.check(amplitude)
+        return float(np.interp(amplitude, self.amplitudes, getattr(self, name)))
+
+    def admittance(self, amplitude, current):
+        """Input admittance of the multiplier at an amplitude and rail current."""
+        conductance = self.at("conductance", amplitude) + self.at("conductance_slope", amplitude) * current
+        susceptance = self.at("susceptance", amplitude) + self.at("susceptance_slope", amplitude) * current
+        return conductance + 1j * susceptance
+
+    def other_current(self, rail):
+        """Current of the clamp, reference, divider and comparator at a rail."""
+        if not 0 <= rail <= self.sweep_rail[-1]:
+            raise MeasurementError(f"rail {rail:.4f} V is outside the swept 0 to {self.sweep_rail[-1]} V")
+        return float(np.interp(rail, self.sweep_rail, self.clamp_current)
+                     + np.interp(rail, self.sweep_rail, self.quiescent_current))
+
+    def rail_at(self, amplitude, rload, v0_shift=0.0):
+        rail = settled_rail(self.at("v0", amplitude) + v0_shift, self.at("r0", amplitude), rload,
+                            self.other_current, ceiling=self.sweep_rail[-1])
+        return rail, rail / rload + self.other_current(rail)
+
+    def solve(self, pin_dbm, rload, v0_shift=0.0):
+        """Amplitude at rfin, settled rail and rail current for an input and a load."""
+        vsource = source_amplitude(pin_dbm)
+        fixed = 1j * OMEGA * (PAD_FARAD + self.cmim_farad)
+
+        def mismatch(amplitude):
+            _, current = self.rail_at(amplitude, rload, v0_shift)
+            return rfin_amplitude(vsource, fixed + self.admittance(amplitude, current)) - amplitude
+
+        low, high = self.amplitudes[0], self.amplitudes[-1]
+        if mismatch(low) < 0 or mismatch(high) > 0:
+            raise MeasurementError(
+                f"{pin_dbm:g} dBm into {rload:g} ohm puts rfin outside the fitted {low} to {high} V")
+        amplitude = brentq(mismatch, low, high, xtol=1e-6)
+        rail, current = self.rail_at(amplitude, rload, v0_shift)
+        return amplitude, rail, current
+
+    def sensitivity(self, rail=TARGET_RAIL, rload=TARGET_LOAD):
+        """Lowest input in dBm that holds the rail at a level into a load."""
+        def margin(pin_dbm):
+            return self.solve(pin_dbm, rload)[1] - rail
+
+        low, high = SEARCH_DBM
+        low = self.lowest_input(rload, low, high)
+        if margin(low) > 0:
+            raise MeasurementError(f"the rail exceeds {rail} V at {low:.2f} dBm, the lowest fitted input")
+        if margin(high) < 0:
+            raise MeasurementError(f"the rail stays below {rail} V up to {high:.2f} dBm")
+        return brentq(margin, low, high, xtol=1e-4)
+
+    def lowest_input(self, rload, low, high):
+        """Lowest input whose amplitude at rfin lies inside the fitted range."""
+        def inside(pin_dbm):
+            try:
+                self.solve(pin_dbm, rload)
+            except MeasurementError:
+                return False
+            return True
+
+        if not inside(high):
+            raise MeasurementError(f"{high:g} dBm is outside the fitted range")
+        if inside(low):
+            return low
+        for _ in range(40):
+            middle = (low + high) / 2
+            if inside(middle):
+                high = middle
+            else:
+                low = middle
+        return high
+
+    def v0_sigma(self):
+        """Spread of V0 from 2n independent diode drops."""
+        return math.sqrt(2 * STAGES) * self.vt_sigma / STAGES
+
+
+# ---- Block-run results ----
+
+def fundamental(time, values, start, stop):
+    """Complex amplitude at FREQUENCY over a window of whole cycles."""
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 16 * BLOCK_CYCLES:
+        raise MeasurementError(f"too few samples for the fundamental between {start} and {stop} s")
+    phase = np.exp(-1j * OMEGA * time[keep])
+    return 2 * np.trapezoid(values[keep] * phase, time[keep]) / (stop - start)
+
+
+def block_point(path, hold, ohms):
+    """Rail, rail current and input admittance of one multiplier block run."""
+    wave = waveform.read(path, ["v(rail)", "i(vrf)", "v(rfin)"])
+    stop = float(wave.time[-1])
+    period = 1 / FREQUENCY
+    start = stop - BLOCK_CYCLES * period
+    middle = stop - BLOCK_CYCLES // 2 * period
+    if start < wave.time[0]:
+        raise MeasurementError(f"{path}: shorter than {BLOCK_CYCLES} cycles")
+
+    # check that the rail current is settled
+    rail = waveform.window_mean(wave.time, wave["v(rail)"], start, stop)
+    first = (waveform.window_mean(wave.time, wave["v(rail)"], start, middle) - hold) / ohms
+    second = (waveform.window_mean(wave.time, wave["v(rail)"], middle, stop) - hold) / ohms
+    settled = abs(second - first) <= BLOCK_DRIFT * abs(first + second) / 2 + BLOCK_FLOOR
+
+    # take the fundamental of the current into the multiplier
+    voltage = fundamental(wave.time, wave["v(rfin)"], start, stop)
+    current = -fundamental(wave.time, wave["i(vrf)"], start, stop)
+    admittance = current / voltage
+    return {"rail": rail, "current": (rail - hold) / ohms, "amplitude": abs(voltage),
+            "conductance": admittance.real, "susceptance": admittance.imag,
+            "settled": settled, "halves": (first, second)}
+
+
+def extrapolated_nodes(path):
+    """Each pump node's final mean, extrapolated from three equal windows at the run's end."""
+    columns = ["v(rail)"] + [f"v(xmult.{node})" for node in PUMP_NODES]
+    wave = waveform.read(path, columns)
+    stop = float(wave.time[-1])
+    span = WINDOW_CYCLES / FREQUENCY
+    if stop - 3 * span < wave.time[0]:
+        raise MeasurementError(f"{path}: shorter than three windows of {WINDOW_CYCLES} cycles")
+    nodes = {}
+    for column, name in zip(columns, ["rail", *PUMP_NODES]):
+        means = [waveform.window_mean(wave.time, wave[column], stop - (3 - k) * span,
+                                      stop - (2 - k) * span) for k in range(3)]
+        nodes[name] = aitken(*means)
+    return nodes
+
+
+def aitken(first, second, third):
+    """Limit of a geometric approach through three equally spaced means."""
+    step, last = second - first, third - second
+    if step == 0 or last == 0 or last / step <= 0 or last / step >= 0.9:
+        return third
+    return third + last * (last / step) / (1 - last / step)
+
+
+_PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+def read_printed(text, names, source):
+    """Values that a deck echoed as name = number, each exactly once."""
+    values = {}
+    for line in text.splitlines():
+        match = _PRINTED.match(line)
+        if match and match.group(1).lower() in names:
+            key = match.group(1).lower()
+            if key in values:
+                raise MeasurementError(f"{source}: {key} printed twice")
+            try:
+                values[key] = float(match.group(2))
+            except ValueError:
+                raise MeasurementError(f"{source}: {key} is not a number: {match.group(2)}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{source}: no {', '.join(missing)}")
+    if not all(math.isfinite(value) for value in values.values()):
+        raise MeasurementError(f"{source}: a printed value is not finite")
+    return values
+
+
+# ---- Simulation ----
+
+_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
+                    r"interrupted due to error|Timestep too small|no such command|"
+                    r"Unable to find definition|Unknown model type|Unable to open")
+
+
+class Simulator:
+    """Writes decks from the templates and runs ngspice one at a time in the run's folder."""
+
+    def __init__(self, folder, header, netlist, timeout=900):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+        self.timeout = timeout
+        self.cpu = 0.0
+        for path in (header, netlist):
+            if not os.path.isfile(path):
+                raise MeasurementError(f"{path}: no such file")
+
+    def deck(self, template, name, values, header=None):
+        with open(os.path.join(DECKS, template), "r", encoding="ascii") as stream:
+            text = stream.read()
+        values = {"HEADER": header or self.header, "NETLIST": self.netlist, "ROOT": ROOT, **values}
+        for key, value in values.items():
+            text = text.replace(f"@{key}@", str(value))
+        left = re.findall(r"@[A-Z]+@", text)
+        if left:
+            raise MeasurementError(f"{template}: no value for {', '.join(sorted(set(left)))}")
+        path = os.path.join(self.folder, name + ".sp")
+        with open(path, "w", encoding="ascii") as stream:
+            stream.write(text)
+        return path
+
+    def run(self, deck):
+        log = os.path.splitext(deck)[0] + ".log"
+        before = os.times()
+        try:
+            with open(log, "w", encoding="ascii") as stream:
+                status = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=stream,
+                                        stderr=subprocess.STDOUT, timeout=self.timeout).returncode
+        except subprocess.TimeoutExpired:
+            raise MeasurementError(f"{deck}: no result within {self.timeout} s") from None
+        after = os.times()
+        spent = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        self.cpu += spent
+        with open(log, "r", encoding="ascii", errors="replace") as stream:
+            text = stream.read()
+        errors = [line.strip() for line in text.splitlines() if _ERROR.search(line)]
+        if status != 0 or errors:
+            raise MeasurementError(f"{deck}: ngspice failed (status {status}): {'; '.join(errors[:3])}")
+        progress(f"ran {os.path.basename(deck)} in {spent:.1f} CPU-s")
+        return text
+
+
+def mismatch_header(header, folder):
+    """The corner's header with the kit's mismatch sections of the MOS libraries."""
+    with open(header, "r", encoding="ascii") as stream:
+        text = stream.read()
+    text, count = re.subn(r"(cornerMOS(?:lv|hv)\.lib\s+mos_\w\w)\s*$", r"\1_mismatch", text, flags=re.M)
+    if count != 2:
+        raise MeasurementError(f"{header}: found {count} MOS library lines, expected 2")
+    path = os.path.join(folder, "header_mismatch.spice")
+    with open(path, "w", encoding="ascii") as stream:
+        stream.write(text)
+    return path
+
+
+def equal_steps(level):
+    """Pump nodes in equal shares of the rail, their open-circuit pattern."""
+    nodes = {"rail": level}
+    for k in range(1, 5):
+        nodes[f"a{k}"] = (2 * k - 1) * level / 8
+        if k < 4:
+            nodes[f"b{k}"] = k * level / 4
+    return nodes
+
+
+def block_run(simulator, name, amplitude, hold, ohms, rail):
+    """One load at one amplitude, rerun from extrapolated presets until it settles."""
+    preset = equal_steps(rail)
+    stop = FIRST_STOP
+    for attempt in range(1, BLOCK_TRIES + 1):
+        run_name = f"{name}_{attempt}"
+        start = stop - 3 * WINDOW_CYCLES / FREQUENCY - 2e-9
+        values = {key.upper(): f"{value:.6f}" for key, value in preset.items()}
+        deck = simulator.deck("multiplier.sp", run_name, {
+            "AMPLITUDE": amplitude, "HOLD": hold, "OHMS": f"{ohms:g}", "STOP": f"{stop:.4e}",
+            "START": f"{start:.6e}", "DATA": run_name + ".dat", **values})
+        simulator.run(deck)
+        path = os.path.join(simulator.folder, run_name + ".dat")
+        point = block_point(path, hold, ohms)
+        if point["settled"]:
+            return point
+        first, second = point["halves"]
+        progress(f"{run_name}: halves {first * 1e6:.5f} and {second * 1e6:.5f} uA, rerun from "
+                 "extrapolated nodes")
+        preset = extrapolated_nodes(path)
+        stop = NEXT_STOP
+    raise MeasurementError(
+        f"{name}: rail current not settled after {BLOCK_TRIES} runs, the window's halves read "
+        f"{first * 1e6:.5f} and {second * 1e6:.5f} uA")
+
+
+def block_runs(simulator, amplitudes):
+    """Two loads at each amplitude."""
+    points = []
+    for index, amplitude in enumerate(amplitudes):
+        pair = []
+        for (hold, ohms, rail), suffix in zip(BLOCK_POINTS[amplitude], "ab"):
+            point = block_run(simulator, f"multiplier_{index}_{suffix}", amplitude, hold, ohms, rail)
+            if not point["conductance"] > 0:
+                raise MeasurementError(
+                    f"multiplier_{index}_{suffix}: input conductance {point['conductance']:.4g} S")
+            progress(f"amplitude {amplitude} V: rail {point['rail']:.4f} V, {point['current'] * 1e6:.4f} uA, "
+                     f"G {point['conductance'] * 1e6:.2f} uS, C {point['susceptance'] / OMEGA * 1e15:.1f} fF")
+            pair.append(point)
+        points.append((amplitude, *pair))
+    return points
+
+
+def load_runs(simulator):
+    """Clamp and quiescent currents against the rail, and the lmatch capacitance."""
+    deck = simulator.deck("loads.sp", "loads", {"STOP": SWEEP_STOP, "STEP": SWEEP_STEP,
+                                                 "CLAMPDATA": "clamp.dat", "QUIETDATA": "quiet.dat"})
+    text = simulator.run(deck)
+    cmim = read_printed(text, ["cmim_ff"], deck)["cmim_ff"] * 1e-15
+    clamp_sweep = waveform.read(os.path.join(simulator.folder, "clamp.dat"), ["v(crail)", "i(vclamp)"],
+                                scale="v-sweep")
+    quiet_sweep = waveform.read(os.path.join(simulator.folder, "quiet.dat"), ["v(qrail)", "i(vquiet)"],
+                                scale="v-sweep")
+    rail, clamp = clamp_sweep["v(crail)"], clamp_sweep["i(vclamp)"]
+    rail_q, quiet = quiet_sweep["v(qrail)"], quiet_sweep["i(vquiet)"]
+    if len(rail) != len(rail_q) or np.max(np.abs(rail - rail_q)) > 1e-6:
+        raise MeasurementError(f"{deck}: the two sweeps have different rails")
+    expected = int(round(SWEEP_STOP / SWEEP_STEP)) + 1
+    if len(rail) != expected or abs(rail[-1] - SWEEP_STOP) > 1e-6:
+        raise MeasurementError(f"{deck}: the sweep has {len(rail)} points to {rail[-1]:.4f} V")
+    if not 10e-15 < cmim < 1e-12:
+        raise MeasurementError(f"{deck}: lmatch capacitance {cmim * 1e15:.4g} fF")
+    return cmim, rail, -clamp, -quiet
+
+
+def mismatch_run(simulator):
+    """Spread of the drop of one diode at a fixed current over fixed-seed mismatch draws."""
+    header = mismatch_header(simulator.header, simulator.folder)
+    lines = []
+    for index in range(MISMATCH_DIODES):
+        lines.append(f"Idiode{index} 0 s{index} DC {MISMATCH_CURRENT}")
+        lines.append(f"Xdiode{index} 0 0 s{index} 0 sg13_hv_pmos w=50u l=0.5u ng=6 "
+                     "as=9.5p ad=12.0p ps=52.28u pd=69.55u")
+    names = [f"vd{index}" for index in range(MISMATCH_DIODES)]
+    prints = "\n".join(f"let vd{index} = v(s{index})\necho \"vd{index} = $&vd{index}\""
+                       for index in range(MISMATCH_DIODES))
+    deck = simulator.deck("mismatch.sp", "mismatch", {"DIODES": "\n".join(lines), "PRINTS": prints},
+                          header=header)
+    text = simulator.run(deck)
+    drops = np.array(list(read_printed(text, names, deck).values()))
+    if len(np.unique(np.round(drops, 9))) < MISMATCH_DIODES // 2:
+        raise MeasurementError(f"{deck}: the diodes did not draw their own mismatch")
+    return float(np.std(drops, ddof=1)), float(np.mean(drops))
+
+
+def fit_corner(simulator, corner, amplitudes=AMPLITUDES):
+    """Fit V0, R0, the input admittance and the rail's other loads at the run's corner."""
+    cmim, rail, clamp, quiet = load_runs(simulator)
+    progress(f"lmatch {cmim * 1e15:.2f} fF, other loads {(clamp[200] + quiet[200]) * 1e9:.1f} nA at {rail[200]:.2f} V")
+    sigma, drop = mismatch_run(simulator)
+    progress(f"diode drop {drop:.4f} V at {MISMATCH_CURRENT * 1e6:g} uA, sigma {sigma * 1e3:.3f} mV")
+
+    rows = {"v0": [], "r0": [], "conductance": [], "conductance_slope": [],
+            "susceptance": [], "susceptance_slope": []}
+    points = []
+    for amplitude, first, second in block_runs(simulator, amplitudes):
+        points.append({"amplitude": amplitude, "first": first, "second": second})
+
+        # Take an amplitude below turn-on as no output
+        # Its nanoamps give no usable chord, so V0 is zero there and the admittance is the mean.
+        if max(abs(first["current"]), abs(second["current"])) < DEAD_CURRENT:
+            rows["v0"].append(0.0)
+            rows["r0"].append(None)
+            for part in ("conductance", "susceptance"):
+                rows[part].append((first[part] + second[part]) / 2)
+                rows[part + "_slope"].append(0.0)
+            progress(f"amplitude {amplitude} V: below turn-on, {first['current'] * 1e9:.3f} and "
+                     f"{second['current'] * 1e9:.3f} nA")
+            continue
+
+        v0, r0 = thevenin([(first["rail"], first["current"]), (second["rail"], second["current"])])
+        split = first["current"] - second["current"]
+        rows["v0"].append(v0)
+        rows["r0"].append(r0)
+        for part in ("conductance", "susceptance"):
+            slope = (first[part] - second[part]) / split
+            rows[part].append(first[part] - slope * first["current"])
+            rows[part + "_slope"].append(slope)
+        progress(f"amplitude {amplitude} V: V0 {v0:.4f} V, R0 {r0 / 1e3:.2f} kohm")
+
+    # check the live amplitudes and give the dead ones the first live R0
+    live = [index for index, r0 in enumerate(rows["r0"]) if r0 is not None]
+    if len(live) < 3 or live != list(range(live[0], len(amplitudes))):
+        raise MeasurementError(f"ill-conditioned fit, only amplitudes {[amplitudes[i] for i in live]} "
+                               "deliver current")
+    if np.any(np.diff([rows["v0"][index] for index in live]) <= 0):
+        raise MeasurementError("ill-conditioned fit, V0 does not rise with the amplitude")
+    for index in range(live[0]):
+        rows["r0"][index] = rows["r0"][live[0]]
+    return Fit(corner=corner, amplitudes=list(amplitudes), cmim_farad=cmim,
+               sweep_rail=[float(value) for value in rail],
+               clamp_current=[float(value) for value in clamp],
+               quiescent_current=[float(value) for value in quiet],
+               vt_sigma=sigma, points=points, **rows)
+
+
+def model_figures(fit):
+    """Print the model's own figures and return its rail at -10 dBm into 1 Mohm."""
+    amplitude, rail, current = fit.solve(-10.0, TARGET_LOAD)
+    shift = fit.v0_sigma()
+    high = fit.solve(-10.0, TARGET_LOAD, shift)[1]
+    low = fit.solve(-10.0, TARGET_LOAD, -shift)[1]
+    progress(f"-10 dBm into 1 Mohm: rfin {amplitude:.4f} V, rail current {current * 1e6:.3f} uA")
+    figure("vrail_m10dbm", rail)
+    figure("vrf_m10dbm", amplitude)
+    figure("v0_m10dbm", fit.at("v0", amplitude))
+    figure("r0_m10dbm_kohm", fit.at("r0", amplitude) / 1e3)
+    figure("vt_sigma_mv", fit.vt_sigma * 1e3)
+    figure("rail_sigma_mv", (high - low) / 2 * 1e3)
+    figure("sens_dbm", fit.sensitivity())
+    return rail
+
+
+# ---- Whole front end ----
+
+def frontend_rail(path):
+    """Settled rail of a front-end run, by the rule of the charge measurement."""
+    wave = waveform.read(path, ["v(rail)"])
+    span = CYCLES / FREQUENCY
+    wave.require_until(span + TAIL, "averaging over ten RF cycles and the last 2 us")
+    time, rail = waveform.moving_average(wave.time, wave["v(rail)"], span)
+    mean, slope, drifting = waveform.moving_end(time, rail, TAIL, BAND, HORIZON)
+    progress(f"{os.path.basename(path)}: last {TAIL * 1e6:g} us mean {mean:.5f} V, slope {slope * 1e-3:.4f} mV/us")
+    if drifting:
+        raise MeasurementError(
+            f"{path}: the rail still moves at {slope * 1e-3:.3f} mV/us, which would take it out of "
+            f"its 1% band within {HORIZON * 1e6:g} us")
+    return mean
+
+
+def frontend_runs(simulator, fit, corner, points=FRONTEND_POINTS):
+    for point in points:
+        if corner not in point["preset"]:
+            raise MeasurementError(f"no preset rail for corner {corner}")
+        name = f"frontend_{point['label']}"
+        deck = simulator.deck("frontend.sp", name, {
+            "VSOURCE": f"{source_amplitude(point['pin_dbm']):.6f}", "RLOAD": f"{point['rload']:g}",
+            "CLOAD": point["cload"], "VPRESET": point["preset"][corner],
+            "STOP": f"{point['stop']:.3e}", "DATA": name + ".dat"})
+        simulator.run(deck)
+        measured = frontend_rail(os.path.join(simulator.folder, name + ".dat"))
+        modelled = fit.solve(point["pin_dbm"], point["rload"])[1]
+        figure(f"vrail_fe_{point['label']}", measured)
+        figure(f"vrail_model_{point['label']}", modelled)
+        figure(point["figure"], 100 * abs(modelled - measured) / measured)
+
+
+# ---- Command ----
+
+def environment_path(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m alfrec.model",
+        description="Fit the rail model at the run's corner from its own block runs, print its "
+                    "figures, or with --frontend check it against the whole front end.")
+    parser.add_argument("--frontend", action="store_true",
+                        help="fit around the agreement points and compare with the whole front end there")
+    parser.add_argument("--low", action="store_true",
+                        help="compare with the whole front end at -20 dBm into 1 Mohm")
+    args = parser.parse_args(argv)
+
+    # collect the run's setting
+    folder = environment_path("SIGNOFF_DIR")
+    corner = environment_path("SIGNOFF_CORNER")
+    simulator = Simulator(folder, environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST"))
+    started = time.time()
+
+    # fit, then print the model's own figures or compare it with the transistors
+    if args.low:
+        simulator.timeout = 1800
+    fit = fit_corner(simulator, corner, AGREEMENT_AMPLITUDES if args.frontend else AMPLITUDES)
+    fit.save(os.path.join(folder, "fit.json"))
+    if args.frontend:
+        frontend_runs(simulator, fit, corner)
+    elif args.low:
+        frontend_runs(simulator, fit, corner, LOW_POINTS)
+    else:
+        model_figures(fit)
+    progress(f"{simulator.cpu:.1f} CPU-s of ngspice, {time.time() - started:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(waveform.run(main))

@@ -20,15 +20,13 @@ The front end runs from its own rail and has no supply pin.
 
 ## Results
 
-The figures below are from one whole sign-off run of this revision (`signoff run
-signoff/alfrec.toml`, as `make test` runs it). In that run the -10 dBm charge at ss ran out of its
-30 minutes beside other runs on the same cores, so its figures (rail_m10dbm, settle_m10dbm, main
-and pg_dip_m10dbm at ss) are from `signoff sim signoff/alfrec.toml charge --corner ss` on the same
-revision. The corners are those of the specification: tt (27 C), ss
-(0 C, res and cap wcs) and ff (70 C, res and cap bcs). The multiplier and the clamp are simulated
-as extracted from their layout, with the n-well junctions added (`make extract`). The reference,
-divider, comparator and L-match cmim are schematic, with the kit's junction areas and estimated wire
-loads. No figure comes from the model yet. The worst corner is given.
+The figures below are from the whole sign-off run of `make test` on a clean clone of commit 850f37b
+(`signoff run signoff/alfrec.toml`, 8 cores, 1261 s for the rows, 23.4 minutes for all of CI). The
+corners are those of the specification: tt (27 C), ss (0 C, res and cap wcs) and ff (70 C, res and
+cap bcs). The multiplier and the clamp are simulated as extracted from their layout, with the n-well
+junctions added (`make extract`). The reference, divider, comparator and L-match cmim are schematic,
+with the kit's junction areas and estimated wire loads. The model rows compare the rail model with
+the extracted core (Alfrec datasheet, Rail model). The worst corner is given.
 
 | row | limit | figure | worst corner | view | status |
 |---|---|---|---|---|---|
@@ -41,14 +39,14 @@ loads. No figure comes from the model yet. The worst corner is given.
 | stress_p10dbm | at most 3.6 V | 3.140 V | ss | extracted core | met |
 | pg_rise | 1.25 to 1.75 V | 1.558 V (ss), 1.425 V (ff) | ss, ff | schematic | met |
 | pg_hyst | at least 100 mV | 145.5 mV | ff | schematic | met |
-| pg_rise_mc (40 samples, ss) | 1.25 to 1.75 V | 1.483 to 1.633 V | ss | schematic | met |
-| pg_hyst_mc (40 samples, ss) | at least 100 mV | 153.0 mV | ss | schematic | met |
+| pg_rise_mc (40 samples, ss) | 1.25 to 1.75 V | 1.483 to 1.630 V | ss | schematic | met |
+| pg_hyst_mc (40 samples, ss) | at least 100 mV | 153.3 mV | ss | schematic | met |
 | iq_2v0 | at most 700 nA | 572.9 nA | tt | extracted core | met |
 | clamp_leak | at most 200 nA | 85.0 nA | ff | extracted clamp | met |
 | ref_startup | at most 1.25 V | 1.081 V | ss, 10 us ramp | schematic | met |
 | clamp_stability | at least 45 deg | 100.3 deg | ss, 1 mA | extracted clamp | met |
-| model_agreement | at most 10 % | not built |  |  | open |
-| rail_m14dbm (stretch) | at least 1.8 V | 1.059 V | ss | extracted core | missed |
+| model_agreement | at most 10 % | 2.95 % | ss | model against extracted core | met |
+| rail_m14dbm (stretch) | at least 1.8 V | 1.058 V | ss | extracted core | missed |
 | pce_m8dbm (stretch) | at least 25 % | 16.40 % | tt | extracted core | missed |
 
 The project's own rows in the same run:
@@ -64,39 +62,58 @@ The project's own rows in the same run:
 | pg_reassert_dropout | at least 1.25 V | 1.897 V | ff |
 | ref_startup_mc (20 samples, ss) | at most 1.25 V | 1.179 V | ss, 10 us ramp |
 | pg_dip_m10dbm | at most 50 mV | 3.23 mV | ss |
+| model_err_50k (model against extracted core, -10 dBm, 50 kohm) | at most 10 % | 7.15 % | ss |
+| model_rail_m10dbm (model, -10 dBm, 1 Mohm) | at least 1.8 V | 2.300 V | ff |
+| model_sensitivity (model, 1.8 V into 1 Mohm) | at most -10 dBm | -12.10 dBm | ss |
 
-The drawn blocks have their own configurations. `signoff run signoff/clamp.toml` ended SIGNOFF PASS
-in this revision and `signoff run signoff/multiplier.toml` in the previous one, whose multiplier is
-unchanged: zero DRC errors, LVS matched, and the block rows multiplier_rail and clamp_rail_100ua met
-at every corner. The planted layout fault
-(one diode's well on its source) is caught by LVS, and the planted circuit fault (the comparator's
-pull-up on a mistyped net) fails pg_rise.
+The drawn blocks have their own configurations. `signoff run signoff/clamp.toml` and `signoff run
+signoff/multiplier.toml` ended SIGNOFF PASS in the same run: zero DRC errors, LVS matched, and the
+block rows multiplier_rail and clamp_rail_100ua met at every corner. The three planted faults are
+caught: the layout fault (one diode's well on its source) by LVS, the comparator's pull-up on a
+mistyped net by pg_rise, and the L-match cmim at four times its size by model_rail_m10dbm (0.147 V
+at ss).
 
 ![Rail and pg at -10 dBm, tt](doc/plots/charge_tt.png)
 
 Rows marked open are on signoff/pending with their reason. The efficiency row is missed after four
-recorded attempts (Alfrec design notes, Record of attempts). The model and the datasheet are later
-work. The crossings of the specification's ranges, the clamp's harvester steps and the error budget
-are recorded in the design notes.
+recorded attempts (Alfrec design notes, Record of attempts). The model's agreement at -20 dBm into 1
+Mohm is not run and is on the same list. The Alfrec datasheet gives every row at every
+corner with its margin, the error budget, the estimates, the model's sweep and the power-good yield.
+The crossings of the specification's ranges, the clamp's harvester steps and the run times are
+recorded in the design notes.
 
 ![Core layout](doc/plots/core_layout.png)
 
 ## Use
 
-Run the front end at typical (-10 dBm, 1 Mohm || 10 pF, from 0 V). It prints the settled rail
-(vrail), the settling time (t_settle_us) and the time at which pg asserts (t_pg_us):
+Charge the front end from 0 V at typical (-10 dBm, 1 Mohm || 10 pF). It prints the rail and pg
+every simulated microsecond, stops once pg has asserted and the rail has settled, and then prints
+the settled rail (vrail), the settling time (t_settle_us) and the time at which pg asserts
+(t_pg_us). It is a demonstration, not the sign-off, and takes about 6 minutes on one core:
 
     make demo
 
-Run the tests that CI runs: the measurement tests, the layout and extraction of the core, the
-whole sign-off of every configuration in signoff/ and the list of open items (about 45 minutes on
-8 cores):
+Run the tests that CI runs: the measurement and model tests, the layout and extraction of the
+core, the whole sign-off of every configuration in signoff/ and the list of open items. It takes
+about 24 minutes on 8 cores, and its runs add up to about 2.7 hours on one core:
 
     make test
 
-Both commands install the Python packages of requirements.txt first.
+Both commands install the Python packages of requirements.txt first. The other targets record
+what CI has no time for:
 
-`make sweep-width` repeats the diode width sweep through the L-match (about 3 minutes).
+| command | what it does | time on one core |
+|---|---|---|
+| `make model` | fits the rail model at tt, ss and ff (modelfit bench) into build/model | about 4 minutes |
+| `make sweep` | `make model`, then the model from -20 to +10 dBm at each corner | about 4 minutes |
+| `make pg-yield` | `make model`, 40 pgthresh mismatch samples at ss, and the power-good yield over 10,000 draws | about 7 minutes |
+| `make model-m20dbm` | the model against the whole front end at -20 dBm into 1 Mohm, 40 us at each corner | about 16 minutes a corner at tt and ff (at ss the run passed the 900 s limit of that time) |
+| `make noise` | the power-good threshold noise estimate at each corner | under a minute |
+| `make plots` | redraws the PNGs in doc/plots from the last `make demo`, `make test` and `make sweep` | under a minute |
+| `make sweep-width` | the diode width sweep through the L-match | about 3 minutes (not timed again) |
+| `make power-split` | the power split at tt into 50 kohm and at ss into 1 Mohm | not timed; 16 us of the front end, about 8 minutes at 30 CPU-seconds a microsecond |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | not timed |
+| `make sequences` | the step from +10 to -10 dBm at each corner and the -5 dBm charge | not timed; 180 us of the front end, about 90 minutes at 30 CPU-seconds a microsecond |
 
 ## What you need
 
@@ -104,7 +121,7 @@ Both commands install the Python packages of requirements.txt first.
 |---|---|
 | ngspice 45 with the OSDI PSP models | every bench |
 | IHP SG13G2 PDK under $PDK_ROOT (ihp-sg13g2) | devices and corners |
-| Python 3 with numpy, scipy and pytest (requirements.txt) | measurements and their tests |
+| Python 3 with numpy, scipy, pytest and matplotlib (requirements.txt) | measurements, the model, their tests and the plots |
 | `signoff` | the project's sign-off |
 
 `signoff` is the sign-off tool that the project needs. It runs every bench at every corner, holds
@@ -118,11 +135,11 @@ open items (signoff/pending), and SIGNOFF FAIL means that something else failed.
 |---|---|
 | cells/ | one subcircuit a block: lmatch, multiplier, clamp_drive, clamp_shunt, reference, divider, comparator; frontend wires them |
 | layout/ | core.py draws the multiplier and the clamp with the kit's PCells, wells.py adds the n-well junctions to the extracted netlists |
-| benches/ | ngspice testbenches, the inductor model (benches/models) and the width sweep (benches/sweeps) |
-| alfrec/ | measurements: settling and power-good time, efficiency, threshold and hysteresis, reference start-up, device stress with substrate estimates |
+| benches/ | ngspice testbenches, the model's block-run decks (benches/model), the inductor model (benches/models) and the width sweep (benches/sweeps) |
+| alfrec/ | measurements (settling and power-good time, efficiency, threshold and hysteresis, reference start-up, device stress with substrate estimates), the rail model with its sweep and power-good yield, and the demo |
 | tests/ | pytest tests of the measurements on synthetic waveforms (inputs in tests/cases) |
 | signoff/ | the sign-off configurations (alfrec, and the drawn multiplier and clamp), the locked limits and the open items |
-| doc/ | design notes and the design review |
+| doc/ | the datasheet, the design notes, the design review and the plots with their scripts |
 
 ## Blocks
 

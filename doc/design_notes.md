@@ -350,15 +350,205 @@ passives put the falling threshold at its lowest. The current at 3.3 V is the cl
 designed, and at ff_hot_low the 774 nA at 1.8 V is above the 700 nA that the specification sets at
 2.0 V and typical only, so it is given for the record.
 
+## Rail model
+
+The model (alfrec/model.py) is Vout = V0/(R0/RL + 1/n) with n = 4, so V0 is the open-circuit rail
+of one stage and n R0 the pump's output resistance. It is fitted at each corner from the
+corner's own block runs, which the two command benches make through the sign-off's header and
+netlist:
+
+| block run | what it gives |
+|---|---|
+| extracted multiplier, a sine of fixed amplitude at rfin, two loads | V0 and R0 at that amplitude (the chord through the two points), and the input admittance from the fundamental of the rfin current |
+| clamp, DC sweep of the rail 0 to 3.6 V | the clamp's I-V |
+| reference, divider and comparator, the same sweep | the quiescent current |
+| lmatch cmim, AC at 915 MHz | the match capacitance |
+| 40 diode-connected HV PMOS diodes with the kit's mismatch sections, 10 uA each | the spread of the diode drop |
+
+Up to 0.85 V at rfin the two loads are the figures' own, 1 Mohm and 50 kohm, so each chord runs
+through the rails that the figures use. Above that the rail would pass the clamp, so it is held
+near 1.6 V and 3.1 V through 10 kohm or 300 ohm. The amplitude at rfin is solved from the
+available power through the 50 ohm source, the inductor with its Q of 40 (7.8 ohm), the 100 fF
+pad, the cmim and the fitted admittance, which is the model's matching loss. The rail is then
+solved with the load, the clamp and the quiescent current drawn together. V0 and R0 are
+interpolated linearly between the amplitudes 0.3, 0.4, 0.55, 0.7, 0.85, 1.05, 1.5 and 2.2 V. An
+amplitude whose two runs deliver under 10 nA counts as below turn-on (V0 zero); this is 0.3 V at
+tt and ss and 0.4 V at ss. The diode-drop spread is carried into V0 as that of 2n independent
+diodes in series, divided over n stages.
+
+The pump's slowest internal mode lasts microseconds at a few microamps, so a run from nodes
+preset in equal steps does not settle within a short run (design failures, below). Each block run
+therefore starts 0.7 us from equal steps, extrapolates each pump node's mean from three windows of
+183 cycles to its geometric limit, and reruns 0.6 us from there, up to five times, until the two
+halves of the last 366 cycles agree within 1 % (0.5 nA floor). At the lowest amplitudes (0.3 and
+0.4 V, tens of nanoamps) the settled point still moves by up to a fifth with the preset, so the
+sweep below -15 dBm is a rough guide only.
+
+### Agreement with the extracted core
+
+The `model` bench fits the amplitudes 0.55 to 1.05 V only, because the rail is interpolated between
+neighbouring amplitudes and the agreement points lie there, and then runs the whole front end
+(extracted multiplier and clamp) at each point from a preset rail. The presets are settled rails
+of earlier transistor runs, held on the rail and the pump nodes through switches that open 0.1 ns
+into the run, and the figure is read by the rule of the charge bench. The -10 dBm runs at 1 Mohm
+last 3.5 us (the rail's time constant there is about 2.3 us) and those at 50 kohm 2.5 us.
+Whole sign-off run of `make test` on a clean clone of 850f37b (the model bench's command log at
+each corner):
+
+| corner | transistors, 1 Mohm (V) | model, 1 Mohm (V) | err_pct | transistors, 50 kohm (V) | model, 50 kohm (V) | err_50k_pct | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.5575 | 2.5335 | 0.94 | 0.7657 | 0.7278 | 4.95 | 162 |
+| ss | 2.7595 | 2.6780 | 2.95 | 0.6879 | 0.6387 | 7.15 | 173 |
+| ff | 2.3074 | 2.3000 | 0.32 | 0.8599 | 0.8177 | 4.91 | 191 |
+
+At -10 dBm into 1 Mohm the clamp carries more current
+than the load at tt and ff (3.1 and 6.9 uA against 2.5 and 2.3 uA), so the 50 kohm point is the
+one that holds V0 and R0. The model reads low at 50 kohm at every corner, by 5 to 7 %. The cause
+is not isolated. The chord passes through the 50 kohm block point at each fitted amplitude, so the
+interpolation between amplitudes and the fitted input admittance are the candidates.
+
+The third agreement point, -20 dBm into 1 Mohm, is not in CI. The front end is near its turn-on
+there and its rail settles over more than 40 us, which at about 30 CPU-seconds a simulated
+microsecond does not fit the CI time. `make model-m20dbm` runs it for 40 us from a 0.05 V preset
+(the modellow bench, the three corners side by side, 880 CPU-seconds for the tt and ff runs, with
+a 900 s limit on one ngspice run at that time):
+
+| corner | transistors at 40 us (V) | slope at the end (mV/us) | model (V) |
+|---|---|---|---|
+| tt | 0.0403 | -0.05, still falling | 0.0199 |
+| ss | no result, the run passed 900 s | | 0.0000 |
+| ff | 0.2077 | +0.28, still rising | 0.0722 |
+
+Neither run settles by the charge bench's rule, so no error figure is given, but the model reads
+about half the transistors' rail at tt and a third at ff. Its lowest fitted amplitudes (0.3 V at
+every corner, 0.4 V at ss) are below turn-on, where it takes V0 as zero, while the transistors
+still deliver tens of nanoamps. The limit on one run is now 1800 s for this target. The point stays
+on signoff/pending.
+
+### The model's own figures
+
+The `modelfit` bench in the same run (62 to 82 CPU-seconds of ngspice at each corner), and `make
+model` on the same revision with the same figures:
+
+| corner | rail at -10 dBm, 1 Mohm (V) | rfin (V) | V0 (V) | R0 (kohm) | sensitivity for 1.8 V (dBm) | diode-drop sigma (mV) |
+|---|---|---|---|---|---|---|
+| tt | 2.5335 | 0.897 | 0.7117 | 12.62 | -12.32 | 0.62 |
+| ss | 2.6780 | 0.966 | 0.7129 | 11.65 | -12.10 | 0.59 |
+| ff | 2.3000 | 0.808 | 0.7154 | 14.12 | -12.89 | 0.67 |
+
+### Sweep
+
+`make sweep`, the model from -20 to +10 dBm, the rail into 1 Mohm and the efficiency into 50 kohm:
+
+| input (dBm) | rail tt (V) | pce tt (%) | rail ss (V) | pce ss (%) | rail ff (V) | pce ff (%) |
+|---|---|---|---|---|---|---|
+| -20 | 0.020 | 0.00 | 0.000 | 0.00 | 0.072 | 0.01 |
+| -18 | 0.088 | 0.01 | 0.078 | 0.02 | 0.276 | 0.25 |
+| -16 | 0.380 | 0.11 | 0.414 | 0.34 | 0.734 | 2.22 |
+| -14 | 1.057 | 2.70 | 0.989 | 1.22 | 1.357 | 5.31 |
+| -12 | 1.955 | 6.13 | 1.845 | 4.10 | 2.097 | 8.95 |
+| -10 | 2.533 | 10.59 | 2.678 | 8.16 | 2.300 | 13.37 |
+| -8 | 2.624 | 15.28 | 2.845 | 13.25 | 2.373 | 17.95 |
+| -5 | 2.693 | 22.17 | 2.907 | 20.30 | 2.445 | 24.32 |
+| -4 | 2.708 | 24.87 | 2.924 | 21.79 | 2.466 | 24.64 |
+| 0 | 2.766 | 14.42 | 2.982 | 16.71 | 2.529 | 12.04 |
+| +5 | 2.840 | 4.98 | 3.052 | 5.77 | 2.611 | 4.20 |
+| +10 | 2.917 | 1.68 | 3.120 | 1.92 | 2.702 | 1.44 |
+
+Against the extracted core the model reads 0.2 to 3 % low at -10 dBm into 1 Mohm, 7 to 17 % low at
+-14 dBm (1.057, 0.989 and 1.357 V against 1.267, 1.059 and 1.566 V at tt, ss and ff, charge
+bench), and against the settled rail of the +10 dBm charge (2.923, 3.127 and
+2.709 V at the end of the overdrive runs), that is 0.2 to 0.3 % low. Into 50 kohm at tt it gives 10.59 % at -10 dBm and
+15.28 % at -8 dBm, against 11.73 and 16.40 % from the pce bench. The -5 dBm transistor points
+(2.699, 2.920 and 2.449 V, from the clamp's harvester steps above) lie within 0.5 % of the model.
+Efficiency peaks near -4 dBm, where the rail into 50 kohm reaches the clamp's onset.
+
+### Power-good yield at low input
+
+`make pg-yield`: 10,000 draws at ss and 0 C (seed 20261224). Each part draws a V0 shift from the
+diode-drop spread and a rising and falling threshold pair from a normal fit (mean and covariance)
+of the 40 pgthresh mismatch samples at ss (rising 1.549 V, sigma 31.2 mV). pg asserts when the
+model's rail reaches the rising threshold and stays asserted when the rail, less the 3.3 mV dip of
+pg_dip_m10dbm, stays above the falling one.
+
+| input (dBm) | model rail (V) | parts whose pg asserts and stays asserted (%) |
+|---|---|---|
+| -16 to -13 | 0.414 to 1.414 | 0 |
+| -12.75 | 1.514 | 12.50 |
+| -12.5 | 1.626 | 99.36 |
+| -12.25 to -10 | 1.733 to 2.678 | 100 |
+
+The rail's own spread from the diodes is about 1 mV, against 31 mV in the threshold, so the yield
+edge is the threshold's spread on the slope of the rail (about 0.43 V/dB there). Because the
+model reads 7 % low at -14 dBm against the transistors at ss, the edge is likely about 0.2 dB
+lower in input than given.
+
+### Threshold noise
+
+`make noise` (an estimate from .noise, because ngspice devices are silent in transient; rail
+held at 1.5 V, the comparator's input at its balance, integrated from 1 Hz to 1 GHz):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| comparator and reference, referred to the comparator input (uV rms) | 640 | 612 | 684 |
+| divider tap (uV rms) | 48 | 44 | 54 |
+| rising threshold, referred to the rail (mV rms) | 1.12 | 1.07 | 1.20 |
+
+### Planted fault
+
+The patch tests/faults/lmatch_cmim_oversized.patch sizes the lmatch cmim at a 14 um side, four
+times its capacitance. The match detunes and the model takes the larger cmim from its own block
+run. `signoff sim signoff/alfrec.toml modelfit --corner tt` on a patched copy gave an amplitude at
+rfin of 0.498 V at -10 dBm, V0 0.142 V and R0 104 kohm there (0.712 V and 12.6 kohm without the
+fault), a rail of 0.395 V and a sensitivity of -6.5 dBm, so model_rail_m10dbm and
+model_sensitivity fail. In the sign-off run of 850f37b the fault was caught with the model's rail
+at 0.147 to 1.173 V. A first attempt at this fault left the rfin bridge to the fourth coupling
+cmim out of the drawn multiplier. LVS then failed, so `make extract` wrote no netlist and no row
+could run, which is no catch.
+
 ## CPU time of the RF benches
 
-From the whole sign-off run of this revision (8 cores, with other runs on the machine), one thread
-a run: charge (45 us) about 15 to 17 CPU-minutes at each corner and input, pce (8 us) about 3,
-overdrive and overstep (15 us) about 6 to 9, decay about 1 and dropout about 2. The whole run took
-2090 s of wall time and 177 CPU-minutes, above the 30 minutes aimed at, because the three -14 dBm
-charge runs were started last. The whole run of the present revision shared the machine with the
-crossings and sequences runs, and its -10 dBm charge at ss ran past its 30 minutes there, so its
-times are not given. pgthresh now steps at most 50 ns, which lengthens its runs; their time was not measured apart.
+One thread a run, eight runs sharing the 8 cores, so each time below is the wall time of one run
+beside seven others, from the whole sign-off run of `make test` on a clean clone of each revision:
+a95e3ba (spec group 2006 s, CI 35 minutes), f84a64c (1454 s, 25.4 minutes) and 850f37b, which
+adds the model's two benches and its planted fault (1261 s, 23.4 minutes).
+
+| bench | runs | simulated | a95e3ba, each (s) | f84a64c, each (s) | 850f37b, each (s) | 850f37b, all runs (s) |
+|---|---|---|---|---|---|---|
+| charge, -10 dBm | 3 | 45, then 30 us | 1256 to 1329 | 744 to 771 | 678 to 713 | 2073 |
+| charge, -14 dBm | 3 | 45, 40, then 36 us | 1111 to 1132 | 1003 to 1067 | 790 to 853 | 2470 |
+| overstep | 3 | 26, then 20 us | 716 to 721 | 543 to 599 | 486 to 510 | 1486 |
+| overdrive | 3 | 15 us | 508 to 536 | 432 to 474 | 376 to 411 | 1176 |
+| model (fit and two front-end runs) | 3 | | | | 167 to 195 | 539 |
+| dropout | 3 | 23 us | 143 to 194 | 157 to 223 | 146 to 193 | 494 |
+| pce | 2 | 8 us | 205 to 231 | 200 to 214 | 182 to 191 | 373 |
+| decay | 3 | 14 us | 81 to 109 | 105 to 136 | 83 to 100 | 267 |
+| modelfit | 3 | | | | 66 to 89 | 237 |
+| pgthresh | 43 | 5 ms ramp | 36 to 51 | 3 to 6 | 3 to 6 | 154 |
+| refstart, clampstab, clampleak, iq | 79 | | | 0 to 6 | 0 to 7 | 161 |
+
+The planted faults took 89 s after the rows, most of it the modelfit bench at three corners under
+the oversized L-match cmim. The model bench's agreement runs are the reason its fault is aimed at
+the modelfit bench: a fault reruns its row's bench at every corner after every other run.
+
+The 14,000 s of runs of a95e3ba could not fit 30 minutes on 8 cores with room for the model bench,
+so the runs were cut where their waveforms showed nothing left to read:
+
+- charge: at -10 dBm the ten-cycle rail moves by under 0.2 mV after 25 us at every corner (2.7593
+  V at 25 us, 2.7595 V at 45 us, ss), so the -10 dBm runs end at 30 us. At -14 dBm the rail still
+  climbs 0.7 mV/us at 30 us at ss, which the end-window test rejects, and 0.23 mV/us at 36 us,
+  inside it, so those runs end at 36 us (40 us in f84a64c). rail_m14dbm reads 1.0579 V at ss
+  (1.0586 V at 40 us, 1.0589 V at 45 us).
+- overstep: after the step at 12 us the rail is flat by 17 us at every corner, so the run ends at
+  20 us, with the same 3.1529 V at ss.
+- pgthresh: the bench's rail now carries the specification's 10 pF, which lets gear take its 0.5 us
+  steps through the pg edges (design failures, below). The 40 samples at ss give 1.483 to 1.630 V
+  and at least 153.3 mV, against 1.483 to 1.633 V and 153.0 mV with 50 ns steps.
+
+From a95e3ba to f84a64c the settling time at ss moved from 10.031 to 10.029 us, because the
+settled value is now the mean of 28 to 30 us, and pg_hyst at ff from 145.53 to 145.49 mV. Every
+other row's figure of the two runs is the same to the last printed digit. From f84a64c to 850f37b
+only rail_m14dbm moved, with the shorter -14 dBm runs.
 
 ## Design failures
 
@@ -366,6 +556,10 @@ Each entry gives what was seen, its cause and the fix.
 
 | block | what was seen | cause | fix |
 |---|---|---|---|
+| pgthresh bench | A run stopped with "timestep too small" at a pg edge: gear with 0.5 us steps at ss samples 5 and 36, with 200 ns at ss 27, with 100 ns at tt 31, and trap at ss 6. Gear with 50 ns steps ran every sample, at about seven times the CPU time. | The bench's rail was held only through its 1 kohm source, and pg's edges couple onto it through the comparator's cmims (XCB, XCS) and the divider's XCU, which moves the supply of every stage in the loop at once. This is the likely cause, not a proven one: with the 10 pF, trap still stops at 2 of 40 ss samples. | The rail carries the specification's 10 pF, as in the front end. Gear with 0.5 us steps ran all 40 samples at each of ss, tt and ff. |
+| model | Block runs of the multiplier from nodes preset in equal steps still moved by 1 to 30 % between the halves of their last 0.4 us. | The pump's slowest internal mode lasts microseconds at a few microamps, and equal steps are not its loaded state. | Each run is repeated from each node's mean extrapolated to its geometric limit, until the halves agree. |
+| model | At 2.2 V amplitude the rail held through 10 kohm rose to 6.3 V. | Hundreds of microamps across the holding resistor. | 300 ohm above 1.4 V amplitude. |
+| model | The fit stopped as ill-conditioned at 0.3 V amplitude (tt, ss) and 0.4 V (ss). | Below turn-on the two loads carry under a nanoamp to a few nanoamps. | Such an amplitude counts as no output, with V0 zero. |
 | reference | A run stopped with "timestep too small" at mismatch sample 6, rail near 0.72 V. | A sharp regenerative start-up event when the kick engaged. | The start-up was redesigned. No stop in 120 pgthresh and 60 refstart samples since. |
 | reference | The reference did not start within a 10 us rail ramp. | The kick node could not follow the rail through the leaker's large gate capacitance. | A separate fast-start node, coupled to the rail by a small cmim. |
 | reference | vref read 6 to 8 % high while the rail ramped. | A leaker gate on a bias node injected the rail's slope through its gate-to-well capacitance, and the PMOS gate node's capacitance to vss drew extra current. | The leaker gate goes to vss, and a 3.5 um cmim from the rail to the top of R1 cancels the slope current to about 1 %. |
@@ -380,7 +574,6 @@ Each entry gives what was seen, its cause and the fix.
 | clamp | With a 0.5/10 um release device, +10 dBm from 0 V at ss released the hold only at 3.1 V, and the rail peaked at 3.28 V. | XMI must sink XCH's current at about 17 V/us. | XMI 2/2 um, with the slope boost kept. |
 | clamp | The drawn clamp reached 3.396 V at ss at +10 dBm from zero, where its schematic settled without overshoot. | Every net track of the drawn cell ran the 1000 um length of the pull-down, which put 30 to 74 fF on gate, hold, middle and sense and 38 fF from hold to sense, so the hold released at a 2.4 V rail. | Tracks between their own terminals only, the pull-down folded into eight units, and XCS 6.8 um for the wiring that sense still carries. |
 | reference | At ss, 0 C with the rail ramped to 3.3 V in 10 us (wcs passives), vref overshot 8 % and came within 5 % only at a 1.303 V rail. With that fixed, 2 of 20 mismatch samples there still overshot, worst 1.285 V. | Both kicks release through a capacitor's current, which grows with the ramp's slope. MDF and MD at l = 4 um emptied bump and kick only once vref had reached its final value, so the core ran flat out until then. | MDF and MD at l = 1.5 um. The crossing's 20 samples (the sign-off's sample decks run with the rail ramped to 3.3 V) then start by 0.932 V. The ss 1.8 V start-up rose (ref_startup_mc at 10 us: 1.087 to 1.179 V), because an earlier release leaves vbn short at low headroom. |
-| pgthresh bench | At ss mismatch samples 36 and 5 the run stopped with a timestep too small on the rail at the falling pg edge. | The solver met the regenerative release within one 0.5 us step. The same samples run through with trap, with reltol 1e-3 or with a 50 ns step limit. | Steps of at most 50 ns in the bench. |
 | clamp | With the hold released at 2.0 to 2.2 V and 2.4 pF of coupling, -10 dBm at ff overshot to 2.64 V and crept down at 3 mV/us (t_settle 37.2 us). | The gate started well below its DC curve and the coupling was larger than the DC slope. | The earlier release and XCC cut to 1.6 pF. ff then settles in 6.7 us. |
 | measurements | The first substrate estimate gave 55 A of well current at -1.03 V (overstep, ss). | An ideal diode law far into forward bias. | The estimate now solves the kit junction's law behind its series resistance (rs of dsub_mod and dsubedge0_mod, re of pnpMPA_mod). |
 | charge bench | A charge run at ss took 23 CPU-minutes, and a looser tolerance moved the rail by 20 % or more. | Gear integration loses charge every RF cycle, and the error builds up over the charge. | Trapezoidal integration, reltol 1e-3 and a 34 ps largest step (run-time table above). |

@@ -1,0 +1,217 @@
+# Alfrec 915 MHz harvesting front end
+
+Alfrec turns a 915 MHz signal from a 50 ohm antenna into a storage rail for a low-power chip and
+tells the chip when that rail is good. At -10 dBm of available power it charges 1 Mohm || 10 pF to
+at least 2.3 V at every corner, and a shunt clamp holds the rail below 3.3 V up to +10 dBm. It is
+built on IHP SG13G2 from HV devices only and has no supply pin: every block runs from the rail it
+makes.
+
+```
+ antenna   Ls 54 nH, Q 40 (off-chip)   rfin                          rail
+ 50 ohm ---^^^^^-----------------------+------+ multiplier +---------+-----------+--> to chip
+                                       |      | 4 stages   |         |           |
+                                     lmatch   +------------+       clamp     your load
+                                     (cmim)                          |
+                                       |        reference --vref--> comparator --+--> pg
+                                      vss       divider ----vdiv--> (hysteresis)
+```
+
+The multiplier is a four-stage Dickson pump of diode-connected HV PMOS devices, each in its own
+n-well tied to its drain, so a conducting diode sees a lowered threshold and a blocking one a raised
+threshold. The series inductor and the on-chip cmim form an L-match. The reference, divider and
+comparator draw about 0.57 uA at 2 V and drive pg high once the rail passes about 1.5 V.
+
+## Integrating the front end
+
+1. Place the series inductor between the antenna pad and rfin, close to the pad. Its value and Q
+   set the match (see External components).
+2. Connect rail to the supply of the circuits that it feeds, and place your storage capacitance
+   there. The figures below assume 10 pF and a 1 Mohm load. A larger capacitor slows the charge
+   in proportion and does not change the settled rail.
+3. Use pg as an active-high power-good input. It swings from vss to rail and is specified into
+   20 fF. Do not draw current from it.
+4. Tie vss to the substrate ground of the chip. The first stage's pump node swings below vss at
+   high input, so keep N+ areas of other blocks away from the multiplier's substrate ring.
+
+### Ports
+
+| port | direction | description |
+|---|---|---|
+| rfin | input | RF input after the series inductor, at the lmatch cmim |
+| rail | output | storage rail, 0 to 3.3 V, clamped |
+| pg | output | power-good, high when the rail has passed its rising threshold |
+| vss | ground | substrate and signal ground |
+
+### Operating conditions
+
+| parameter | range |
+|---|---|
+| input frequency | 915 MHz |
+| available input power | -20 to +10 dBm from 50 ohm |
+| rail | 0 to 3.3 V |
+| die temperature | 0 to 70 C |
+| load on rail | 1 Mohm || 10 pF (figures below) |
+| load on pg | 20 fF |
+
+### External components
+
+| component | value | note |
+|---|---|---|
+| series inductor | 54 nH, Q at least 40 at 915 MHz | the benches model its loss as a series resistance of 7.8 ohm |
+| pad capacitance at rfin | 100 fF | assumed in every bench |
+
+A lower Q costs sensitivity: the inductor takes about a fifth of the available power at -10 dBm
+into 50 kohm, and about a third at ss into 1 Mohm (Error budget).
+
+### Area
+
+| block | area (um2) | view |
+|---|---|---|
+| multiplier | 22081 | drawn, extracted |
+| clamp_drive | 28051 | drawn, extracted |
+| clamp_shunt | 1526.5 | drawn, extracted |
+
+The reference, divider, comparator and lmatch cmim are not drawn yet.
+
+## Performance
+
+Unless noted, every figure is from the whole sign-off run of `make test` on a clean clone of commit
+850f37b, with the multiplier and clamp extracted from their layout and the other blocks as
+schematics with the kit's junction areas and estimated wire loads. The corners are tt (27 C), ss
+(0 C, resistors and capacitors wcs) and ff (70 C, resistors and capacitors bcs). Margin is given
+against the specification's limit at the worst corner.
+
+| row | limit | tt | ss | ff | margin | view |
+|---|---|---|---|---|---|---|
+| rail at -10 dBm, 1 Mohm (rail_m10dbm) | at least 1.8 V | 2.557 V | 2.759 V | 2.307 V | 0.507 V | extracted core |
+| settling at -10 dBm (settle_m10dbm) | at most 30 us | 7.55 us | 10.03 us | 6.67 us | 19.97 us | extracted core |
+| time to pg at -10 dBm (main_tt, main) | at most 30 us | 3.17 us | 3.92 us | 2.56 us | 26.08 us | extracted core |
+| efficiency at -10 dBm, 50 kohm (pce_m10dbm) | at least 15 % | 11.73 % | | | -3.27 %, unmet | extracted core |
+| rail at +10 dBm (clamp_p10dbm) | at most 3.3 V | 2.937 V | 3.140 V | 2.723 V | 0.160 V | extracted core |
+| device stress at +10 dBm (stress_p10dbm) | at most 3.6 V | 2.938 V | 3.140 V | 2.728 V | 0.460 V | extracted core |
+| pg rising threshold (pg_rise) | 1.25 to 1.75 V | 1.490 V | 1.558 V | 1.425 V | 0.175 V | schematic |
+| pg hysteresis (pg_hyst) | at least 100 mV | 150.5 mV | 159.9 mV | 145.5 mV | 45.5 mV | schematic |
+| pg rising threshold, 40 mismatch samples (pg_rise_mc) | 1.25 to 1.75 V | | 1.483 to 1.630 V | | 0.120 V | schematic |
+| pg hysteresis, 40 mismatch samples (pg_hyst_mc) | at least 100 mV | | at least 153.3 mV | | 53.3 mV | schematic |
+| quiescent current at 2.0 V (iq_2v0) | at most 700 nA | 572.9 nA | | | 127.1 nA | extracted core |
+| clamp leakage at 1.8 V (clamp_leak) | at most 200 nA | 25.9 nA | 14.4 nA | 85.0 nA | 115.0 nA | extracted clamp |
+| reference start-up, 10 us ramp (ref_startup) | at most 1.25 V | 0.955 V | 1.081 V | 0.869 V | 0.169 V | schematic |
+| clamp phase margin, 10 uA to 1 mA (clamp_stability) | at least 45 deg | 101.5 deg | 100.3 deg | 103.1 deg | 55.3 deg | extracted clamp |
+| model against transistors, -10 dBm, 1 Mohm (model_agreement) | at most 10 % | 0.94 % | 2.95 % | 0.32 % | 7.05 % | model against extracted core |
+| rail at -14 dBm (rail_m14dbm, stretch) | at least 1.8 V | 1.267 V | 1.058 V | 1.565 V | missed | extracted core |
+| efficiency at -8 dBm (pce_m8dbm, stretch) | at least 25 % | 16.40 % | | | missed | extracted core |
+
+The project holds further rows of its own, in the same run:
+
+| row | limit | tt | ss | ff | view |
+|---|---|---|---|---|---|
+| highest rail when +10 dBm follows a charged rail (clamp_step_p10dbm) | at most 3.3 V | 2.959 V | 3.153 V | 2.742 V | extracted core |
+| device stress in the same step (stress_step_p10dbm) | at most 3.6 V | 2.961 V | 3.153 V | 2.747 V | extracted core |
+| clamp overshoot on a current step (clamp_step_overshoot) | at most 20 % | 0 % | 0 % | 0.03 % | extracted clamp |
+| clamp leakage, 20 mismatch samples at ff (clamp_leak_mc) | at most 200 nA | | | 83.2 to 87.7 nA | extracted clamp |
+| rail at pg release, RF removed (pg_release_decay) | at least 1.2 V | 1.288 V | 1.345 V | 1.226 V | extracted core |
+| rail at pg release, 10 us dropout (pg_release_dropout) | at least 1.2 V | 1.288 V | 1.345 V | 1.226 V | extracted core |
+| rail at pg reassertion after the dropout (pg_reassert_dropout) | at least 1.25 V | 1.976 V | 1.969 V | 1.897 V | extracted core |
+| reference start-up, 20 mismatch samples at ss (ref_startup_mc) | at most 1.25 V | | 1.179 V | | schematic |
+| rail dip as pg asserts (pg_dip_m10dbm) | at most 50 mV | 2.94 mV | 3.23 mV | 2.91 mV | extracted core |
+| model against transistors, -10 dBm, 50 kohm (model_err_50k) | at most 10 % | 4.95 % | 7.15 % | 4.91 % | model against extracted core |
+| model's rail, -10 dBm, 1 Mohm (model_rail_m10dbm) | at least 1.8 V | 2.533 V | 2.678 V | 2.300 V | model |
+| model's sensitivity for 1.8 V into 1 Mohm (model_sensitivity) | at most -10 dBm | -12.32 dBm | -12.10 dBm | -12.89 dBm | model |
+
+![Rail and pg at -10 dBm, tt](plots/charge_tt.png)
+
+## Error budget
+
+At tt, -10 dBm into 50 kohm || 10 pF, the available 100 uW split as below (`make power-split`,
+extracted multiplier, 6 us from a preset rail). The efficiency row is missed mainly in the
+multiplier, whose diodes drop about 0.55 V each against a swing of 0.68 V at rfin.
+
+| share | tt, 50 kohm (uW) | ss, 1 Mohm (uW) |
+|---|---|---|
+| reflected at the source | 1.46 | 28.01 |
+| series inductor (Q 40) | 18.95 | 32.55 |
+| multiplier | 67.48 | 24.25 |
+| reference, divider, comparator and clamp | 0.19 | 7.55 |
+| load | 11.92 | 7.64 |
+
+Into 1 Mohm the multiplier delivers only about 5.5 uA, so its input resistance is far above the
+point that the L-match is tuned for. A quarter of the power is then reflected, and the inductor's
+loss grows with the reactive current of a 0.93 V swing at rfin.
+
+## Estimates
+
+The kit's device models hold neither the n-well to substrate junction of the diodes nor the
+vertical PNP that a conducting diode's source drives into the substrate. The benches estimate both
+from the node voltages, with the kit's junction (dsub_mod, dsubedge0_mod) and pnpMPA_mod
+parameters and their series resistances. They leave out the high-injection knee and the base
+resistance, so at high bias the figures read high.
+
+| estimate | -10 dBm, 50 kohm, tt | +10 dBm, tt | +10 dBm, ss | +10 dBm, ff |
+|---|---|---|---|---|
+| lowest well to substrate voltage | -0.560 V | -1.012 V | -1.048 V | -0.973 V |
+| well to substrate current | 1.9 uA | 1.10 mA | 1.06 mA | 1.23 mA |
+| PNP base-emitter voltage, highest | 0.560 V | 1.050 V | 1.087 V | 1.007 V |
+
+At +10 dBm the first stage's well is forward biased by about 1 V, and the estimates say that
+milliamps flow into the substrate there. The substrate ring around the first stage collects that
+current, and its latch-up risk next to N+ on vss is not simulated.
+
+The threshold noise of power-good is an estimate from .noise at a static balance point, because
+ngspice devices are silent in transient (`make noise`, rail held at 1.5 V, integrated from 1 Hz to
+1 GHz). Referred to the rail, the rising threshold moves by 1.12 mV rms at tt, 1.07 at ss and 1.20
+at ff, far inside the hysteresis. The comparator with the reference gives most of it (640 uV rms
+at its input at tt), and the divider's tap 48 uV rms.
+
+## Rail model
+
+A model of the rail, Vout = V0/(R0/RL + 1/n) with n = 4, is fitted at each corner from block runs
+of the extracted multiplier, the clamp's and the other blocks' I-V and the lmatch cmim (Alfrec
+design notes, Rail model). It takes the matching loss from the inductor's Q of 40 and the
+multiplier's fitted input admittance. Use it to read the rail and the efficiency between the
+transistor points.
+
+![Rail against input power](plots/rail_vs_input.png)
+
+![Efficiency against input power](plots/efficiency_vs_input.png)
+
+| input (dBm) | rail into 1 Mohm, tt / ss / ff (V) | efficiency into 50 kohm, tt / ss / ff (%) |
+|---|---|---|
+| -20 | 0.02 / 0.00 / 0.07 | 0.00 / 0.00 / 0.01 |
+| -16 | 0.38 / 0.41 / 0.73 | 0.11 / 0.34 / 2.22 |
+| -14 | 1.06 / 0.99 / 1.36 | 2.70 / 1.22 / 5.31 |
+| -12 | 1.96 / 1.85 / 2.10 | 6.13 / 4.10 / 8.95 |
+| -10 | 2.53 / 2.68 / 2.30 | 10.59 / 8.16 / 13.37 |
+| -5 | 2.69 / 2.91 / 2.45 | 22.17 / 20.30 / 24.32 |
+| 0 | 2.77 / 2.98 / 2.53 | 14.42 / 16.71 / 12.04 |
+| +10 | 2.92 / 3.12 / 2.70 | 1.68 / 1.92 / 1.44 |
+
+These are model figures (`make sweep`). The model reads 7 to 17 % below the extracted core at
+-14 dBm, and its lowest points (below -15 dBm) are a rough guide only. The sensitivity for a 1.8 V
+rail into 1 Mohm is -12.3 dBm at tt, -12.1 dBm at ss and -12.9 dBm at ff (`make model`).
+
+### Power-good yield at low input
+
+At ss and 0 C, over 10,000 drawn parts (`make pg-yield`, the model's rail with the diodes'
+spread, and the rising and falling thresholds fitted to 40 mismatch samples), pg asserts and stays
+asserted in no part up to -13 dBm, in 12.5 % at -12.75 dBm, 99.4 % at -12.5 dBm and in every part
+from -12.25 dBm up. Plan on at least -12 dBm of available power for a reliable pg at the slow
+corner.
+
+![Power-good thresholds over mismatch](plots/pg_histogram.png)
+
+## Unmet rows
+
+| row | limit | best figure | status |
+|---|---|---|---|
+| pce_m10dbm | at least 15 % | 11.73 % at tt (11.96 % in the fourth recorded attempt) | unmet after four recorded attempts |
+| rail_m14dbm (stretch) | at least 1.8 V | 1.058 V at ss | missed, gates nothing |
+| pce_m8dbm (stretch) | at least 25 % | 16.40 % at tt | missed, gates nothing |
+
+The model is also not compared with the extracted core at -20 dBm into 1 Mohm in CI. The front end
+is near its turn-on there and its rail settles too slowly for the CI time. A 40 us run (`make
+model-m20dbm`, not settled) gave 0.040 V at tt and 0.208 V at ff against the model's 0.020 and
+0.072 V, so do not use the model below about -16 dBm.
+
+## Layout
+
+![Core layout](plots/core_layout.png)
