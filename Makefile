@@ -5,7 +5,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/alfrec.toml
 CONFIGS := signoff/multiplier.toml signoff/clamp.toml $(CONFIG)
 
-.PHONY: demo test unit signoff pending sweep-width power-split crossings sequences model model-m20dbm sweep pg-yield noise plots layout extract clean setup
+.PHONY: demo test unit signoff pending sweep-width power-split crossings sequences model model-m20dbm model-presets sweep pg-yield noise plots layout extract clean setup
 
 # Install the Python packages that the measurements import
 setup: build/.setup
@@ -58,29 +58,40 @@ sequences: setup extract
 	done
 	signoff sim $(CONFIG) charge --corner tt,ss,ff --at pin_dbm=-5 --out build/sequences/charge_m5
 
-# Fit the rail model at every corner into build/model
+# Fit the rail model over the whole input range at every corner into build/model
 model: setup extract
 	@for corner in tt ss ff; do \
-		signoff sim $(CONFIG) modelfit --corner $$corner --out build/model/$$corner || exit 1; \
+		signoff sim $(CONFIG) modelsweep --corner $$corner --out build/model/$$corner || exit 1; \
 	done
 
-# Compare the model with the whole front end at -20 dBm into 1 Mohm, 40 us at each corner
+# Compare the model with the whole front end at -20 dBm into 1 Mohm at each corner, from the
+# recorded states
 model-m20dbm: setup extract
 	@for corner in tt ss ff; do \
 		signoff sim $(CONFIG) modellow --corner $$corner --out build/model/m20dbm_$$corner || exit 1; \
 	done
 
+# Record the settled states near turn-on at each corner into benches/model/presets.json (from equal
+# steps this runs for over an hour at ss)
+model-presets: setup extract
+	@for corner in tt ss ff; do \
+		signoff sim $(CONFIG) modelrecord --corner $$corner --out build/model/record_$$corner || exit 1; \
+	done
+	$(PYTHON) -m alfrec.model --merge build/model/record_tt/spec/modelrecord/tt/presets.json \
+		build/model/record_ss/spec/modelrecord/ss/presets.json \
+		build/model/record_ff/spec/modelrecord/ff/presets.json
+
 # Sweep the model from -20 to +10 dBm at every corner
 sweep: model
-	$(PYTHON) -m alfrec.sweep build/model/tt/spec/modelfit/tt/fit.json \
-		build/model/ss/spec/modelfit/ss/fit.json build/model/ff/spec/modelfit/ff/fit.json \
+	$(PYTHON) -m alfrec.sweep build/model/tt/spec/modelsweep/tt/fit.json \
+		build/model/ss/spec/modelsweep/ss/fit.json build/model/ff/spec/modelsweep/ff/fit.json \
 		--out build/model/sweep.csv
 
 # Estimate the power-good yield at low input, slow and 0 C, from the model and 40 threshold samples,
 # with the rail dipping by 3.3 mV as pg asserts (pg_dip_m10dbm at ss)
 pg-yield: model
 	signoff sim $(CONFIG) pgthresh --corner ss --samples 40 --out build/model/pgthresh
-	$(PYTHON) -m alfrec.pgyield build/model/ss/spec/modelfit/ss/fit.json \
+	$(PYTHON) -m alfrec.pgyield build/model/ss/spec/modelsweep/ss/fit.json \
 		build/model/pgthresh/spec/values.csv --dip 0.0033
 
 # Estimate the power-good threshold noise from .noise at every corner

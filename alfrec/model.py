@@ -32,10 +32,17 @@ PAD_FARAD = 100e-15
 # Up to 0.85 V at rfin the multiplier drives the two loads of the model's figures, 1 Mohm and
 # 50 kohm, so that each V0 and R0 is the chord through the rails that the figures use. Above that
 # the rail would pass the clamp, so it is held near the clamped range from a source through a
-# small resistor instead. Each entry is (held level, resistor, preset rail).
+# small resistor instead. Near turn-on (0.3 to 0.4 V) the pump is a current source of nanoamps,
+# which neither 50 kohm nor 10 Mohm tells apart from 1 Mohm at ss, so the second point there holds
+# the rail through 100 kohm at 0.2 V above the 1 Mohm point's rail (ABOVE). Each entry is (held
+# level, resistor, preset rail).
+ABOVE = "above"
+LOW_STEP = 0.2
 BLOCK_POINTS = {
-    0.3: ((0.0, 1e6, 0.01), (0.0, 50e3, 0.002)),
-    0.4: ((0.0, 1e6, 0.1), (0.0, 50e3, 0.03)),
+    0.3: ((0.0, 1e6, 0.007), (ABOVE, 100e3, None)),
+    0.325: ((0.0, 1e6, 0.02), (ABOVE, 100e3, None)),
+    0.35: ((0.0, 1e6, 0.04), (ABOVE, 100e3, None)),
+    0.4: ((0.0, 1e6, 0.14), (ABOVE, 100e3, None)),
     0.55: ((0.0, 1e6, 0.7), (0.0, 50e3, 0.3)),
     0.7: ((0.0, 1e6, 1.8), (0.0, 50e3, 0.6)),
     0.85: ((0.0, 1e6, 2.5), (0.0, 50e3, 0.9)),
@@ -47,7 +54,13 @@ AMPLITUDES = tuple(sorted(BLOCK_POINTS))
 
 # The agreement points sit between 0.55 and 1.05 V at rfin at every corner, and the rail is
 # interpolated between neighbouring amplitudes only, so the agreement bench fits those alone.
+# The -20 dBm point lies between 0.32 and 0.35 V, where the pump's current triples every 25 mV.
 AGREEMENT_AMPLITUDES = (0.55, 0.7, 0.85, 1.05)
+# The model's own figures (-10 dBm and the 1.8 V sensitivity) lie above 0.55 V, and 0.4 V keeps a
+# figure for a match that delivers less; the sweep and the yield reach down to -20 dBm and take
+# every amplitude.
+FIGURE_AMPLITUDES = tuple(amplitude for amplitude in AMPLITUDES if amplitude >= 0.4)
+LOW_AMPLITUDES = (0.3, 0.325, 0.35, 0.4)
 FIRST_STOP = 0.7e-6
 NEXT_STOP = 0.6e-6
 WINDOW_CYCLES = 183
@@ -56,8 +69,26 @@ BLOCK_TRIES = 5
 BLOCK_DRIFT = 0.01
 BLOCK_FLOOR = 0.5e-9
 MIN_CURRENT_SPLIT = 0.2
-DEAD_CURRENT = 10e-9
+DEAD_CURRENT = 1e-9
 PUMP_NODES = ("a1", "a2", "a3", "a4", "b1", "b2", "b3")
+
+# Near turn-on the pump's slowest internal mode lasts 5 to over 100 us (3 pF pump capacitors
+# through diodes that carry nanoamps), so these block runs start from the settled nodes of a
+# recorded run (PRESETS) and are judged over 1 us windows: the rail current's change between the
+# last two windows, carried over 30 us, must stay within 1 % (0.25 nA floor, because 1 us means
+# through 100 kohm scatter by 0.01 nA), or below turn-on both windows must carry under half a
+# nanoamp after an extrapolation. A run that drifts is rerun for 16 us from the fixed point that
+# minimal polynomial extrapolation finds in its last seven 2 us means.
+SLOW_BELOW = 0.5
+SLOW_WINDOW_CYCLES = 915
+SLOW_LEAD = 1e-6
+SLOW_CHECK = 3e-6
+SLOW_FIRST = 16e-6
+SLOW_TRIES = 4
+SLOW_HORIZON = 30e-6
+SLOW_FLOOR = 0.25e-9
+SLOW_SNAPSHOTS = 7
+PRESETS = os.path.join(DECKS, "presets.json")
 
 # Rail loads and mismatch
 SWEEP_STOP = 3.6
@@ -81,10 +112,12 @@ FRONTEND_POINTS = (
      "stop": 2.5e-6, "preset": {"tt": 0.76595, "ss": 0.688, "ff": 0.860}},
 )
 
-# The -20 dBm point, near turn-on, whose rail settles too slowly for CI (make model-m20dbm)
+# The -20 dBm point, near turn-on, where the rail settles over tens of microseconds: the run
+# starts from the recorded settled rail and pump nodes (PRESETS) and lasts 3.5 us; recording
+# reruns it for 12 us from the extrapolated fixed point until the end window is flat.
 LOW_POINTS = (
     {"figure": "err_m20dbm_pct", "label": "m20dbm", "pin_dbm": -20.0, "rload": 1e6, "cload": "10p",
-     "stop": 40e-6, "preset": {"tt": 0.05, "ss": 0.05, "ff": 0.05}},
+     "stop": 3.5e-6, "record_stop": 12e-6, "record_tries": 5},
 )
 
 
@@ -180,7 +213,11 @@ class Fit:
                 f"amplitude {amplitude:.4f} V is outside the fitted {low} to {high} V")
 
     def at(self, name, amplitude):
+        """A fitted quantity between amplitudes, R0 on a log scale because it falls exponentially
+        near turn-on, the rest linearly."""
         self.check(amplitude)
+        if name == "r0":
+            return float(np.exp(np.interp(amplitude, self.amplitudes, np.log(self.r0))))
         return float(np.interp(amplitude, self.amplitudes, getattr(self, name)))
 
     def admittance(self, amplitude, current):
@@ -317,6 +354,42 @@ def aitken(first, second, third):
     return third + last * (last / step) / (1 - last / step)
 
 
+def extrapolated_state(snapshots):
+    """Fixed point of a linear iteration through equally spaced snapshots of the node means
+    (minimal polynomial extrapolation)."""
+    states = np.asarray(snapshots, dtype=float)
+    if states.ndim != 2 or len(states) < 3:
+        raise MeasurementError("extrapolation needs at least three snapshots")
+    steps = np.diff(states, axis=0).T
+    order = steps.shape[1] - 1
+    weights, *_ = np.linalg.lstsq(steps[:, :order], -steps[:, order], rcond=None)
+    weights = np.append(weights, 1.0)
+    if abs(weights.sum()) < 1e-12:
+        raise MeasurementError("extrapolation has no fixed point")
+    return (weights / weights.sum()) @ states[:order + 1]
+
+
+def pairs(means, count=SLOW_SNAPSHOTS):
+    """The last count means over two windows each, which damps what the first microseconds
+    after a preset leave behind."""
+    means = np.asarray(means)
+    paired = len(means) // 2
+    joined = (means[len(means) - 2 * paired::2] + means[len(means) - 2 * paired + 1::2]) / 2
+    return joined[-count:]
+
+
+def window_means(path, columns, span, lead):
+    """Means of each column over whole windows of span from lead to the run's end."""
+    wave = waveform.read(path, columns)
+    stop = float(wave.time[-1])
+    count = int((stop - lead) / span + 1e-6)
+    if count < 2:
+        raise MeasurementError(f"{path}: shorter than two windows of {span * 1e6:g} us after {lead * 1e6:g} us")
+    starts = stop - span * np.arange(count, 0, -1)
+    return wave, np.array([[waveform.window_mean(wave.time, wave[column], start, start + span)
+                            for column in columns] for start in starts])
+
+
 _PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -419,6 +492,17 @@ def equal_steps(level):
     return nodes
 
 
+def multiplier_run(simulator, run_name, amplitude, hold, ohms, nodes, stop, start):
+    """One multiplier block run from preset nodes; its data file and its measured point."""
+    values = {key.upper(): f"{nodes[key]:.6f}" for key in ["rail", *PUMP_NODES]}
+    deck = simulator.deck("multiplier.sp", run_name, {
+        "AMPLITUDE": amplitude, "HOLD": hold, "OHMS": f"{ohms:g}", "STOP": f"{stop:.4e}",
+        "START": f"{start:.6e}", "DATA": run_name + ".dat", **values})
+    simulator.run(deck)
+    path = os.path.join(simulator.folder, run_name + ".dat")
+    return path, block_point(path, hold, ohms)
+
+
 def block_run(simulator, name, amplitude, hold, ohms, rail):
     """One load at one amplitude, rerun from extrapolated presets until it settles."""
     preset = equal_steps(rail)
@@ -426,13 +510,7 @@ def block_run(simulator, name, amplitude, hold, ohms, rail):
     for attempt in range(1, BLOCK_TRIES + 1):
         run_name = f"{name}_{attempt}"
         start = stop - 3 * WINDOW_CYCLES / FREQUENCY - 2e-9
-        values = {key.upper(): f"{value:.6f}" for key, value in preset.items()}
-        deck = simulator.deck("multiplier.sp", run_name, {
-            "AMPLITUDE": amplitude, "HOLD": hold, "OHMS": f"{ohms:g}", "STOP": f"{stop:.4e}",
-            "START": f"{start:.6e}", "DATA": run_name + ".dat", **values})
-        simulator.run(deck)
-        path = os.path.join(simulator.folder, run_name + ".dat")
-        point = block_point(path, hold, ohms)
+        path, point = multiplier_run(simulator, run_name, amplitude, hold, ohms, preset, stop, start)
         if point["settled"]:
             return point
         first, second = point["halves"]
@@ -445,13 +523,71 @@ def block_run(simulator, name, amplitude, hold, ohms, rail):
         f"{first * 1e6:.5f} and {second * 1e6:.5f} uA")
 
 
-def block_runs(simulator, amplitudes):
-    """Two loads at each amplitude."""
+def preset_key(amplitude, ohms):
+    return f"{amplitude:g}/{ohms:g}"
+
+
+def load_presets(corner, path=PRESETS):
+    """Recorded settled states of the slow runs at a corner, empty when none is recorded."""
+    try:
+        with open(path, "r", encoding="ascii") as stream:
+            presets = json.load(stream)
+    except OSError:
+        progress(f"{path}: no recorded states, the slow runs start from equal steps")
+        return {}
+    except ValueError as error:
+        raise MeasurementError(f"{path}: not JSON ({error})") from None
+    return presets.get("corners", {}).get(corner, {})
+
+
+def slow_block_run(simulator, name, amplitude, hold, ohms, rail, preset=None, tries=SLOW_TRIES):
+    """One load near turn-on, from a recorded state or equal steps, rerun from the extrapolated
+    fixed point until the rail current is flat over 1 us windows."""
+    nodes = preset or equal_steps(rail)
+    stop = SLOW_CHECK if preset else SLOW_FIRST
+    span = SLOW_WINDOW_CYCLES / FREQUENCY
+    columns = ["v(rail)"] + [f"v(xmult.{node})" for node in PUMP_NODES]
+    for attempt in range(1, tries + 1):
+        run_name = f"{name}_{attempt}"
+        path, point = multiplier_run(simulator, run_name, amplitude, hold, ohms, nodes, stop,
+                                     SLOW_LEAD - 2e-9)
+
+        # judge the drift of the rail current between the last two windows
+        _, means = window_means(path, columns, span, SLOW_LEAD)
+        currents = (means[:, 0] - hold) / ohms
+        drift = abs(currents[-1] - currents[-2]) * SLOW_HORIZON / span
+        point["state"] = dict(zip(["rail", *PUMP_NODES], (float(value) for value in means[-1])))
+        dead = max(abs(currents[-1]), abs(currents[-2])) < DEAD_CURRENT / 2 and (preset or attempt > 1)
+        if dead or drift <= BLOCK_DRIFT * abs(currents[-1]) + SLOW_FLOOR:
+            return point
+        progress(f"{run_name}: the last two windows carry {currents[-2] * 1e9:.4f} and "
+                 f"{currents[-1] * 1e9:.4f} nA, rerun from the extrapolated nodes")
+        if len(means) >= 6:
+            nodes = dict(zip(["rail", *PUMP_NODES], (float(value) for value in extrapolated_state(pairs(means)))))
+        else:
+            nodes = point["state"]
+        stop = SLOW_FIRST
+    raise MeasurementError(
+        f"{name}: rail current not flat after {tries} runs, the last two windows carry "
+        f"{currents[-2] * 1e9:.4f} and {currents[-1] * 1e9:.4f} nA")
+
+
+def block_runs(simulator, amplitudes, presets=None, record=False):
+    """Two loads at each amplitude; near turn-on from the recorded states where there are some."""
+    presets = presets or {}
     points = []
     for index, amplitude in enumerate(amplitudes):
         pair = []
         for (hold, ohms, rail), suffix in zip(BLOCK_POINTS[amplitude], "ab"):
-            point = block_run(simulator, f"multiplier_{index}_{suffix}", amplitude, hold, ohms, rail)
+            name = f"multiplier_{index}_{suffix}"
+            if hold == ABOVE:
+                hold = rail = pair[0]["rail"] + LOW_STEP
+            if amplitude < SLOW_BELOW:
+                preset = presets.get("block", {}).get(preset_key(amplitude, ohms))
+                point = slow_block_run(simulator, name, amplitude, hold, ohms, rail, preset,
+                                       tries=2 * SLOW_TRIES if record else SLOW_TRIES)
+            else:
+                point = block_run(simulator, name, amplitude, hold, ohms, rail)
             if not point["conductance"] > 0:
                 raise MeasurementError(
                     f"multiplier_{index}_{suffix}: input conductance {point['conductance']:.4g} S")
@@ -504,7 +640,7 @@ def mismatch_run(simulator):
     return float(np.std(drops, ddof=1)), float(np.mean(drops))
 
 
-def fit_corner(simulator, corner, amplitudes=AMPLITUDES):
+def fit_corner(simulator, corner, amplitudes=AMPLITUDES, presets=None, record=False):
     """Fit V0, R0, the input admittance and the rail's other loads at the run's corner."""
     cmim, rail, clamp, quiet = load_runs(simulator)
     progress(f"lmatch {cmim * 1e15:.2f} fF, other loads {(clamp[200] + quiet[200]) * 1e9:.1f} nA at {rail[200]:.2f} V")
@@ -514,11 +650,11 @@ def fit_corner(simulator, corner, amplitudes=AMPLITUDES):
     rows = {"v0": [], "r0": [], "conductance": [], "conductance_slope": [],
             "susceptance": [], "susceptance_slope": []}
     points = []
-    for amplitude, first, second in block_runs(simulator, amplitudes):
+    for amplitude, first, second in block_runs(simulator, amplitudes, presets, record):
         points.append({"amplitude": amplitude, "first": first, "second": second})
 
         # Take an amplitude below turn-on as no output
-        # Its nanoamps give no usable chord, so V0 is zero there and the admittance is the mean.
+        # Under a nanoamp gives no usable chord, so V0 is zero there and the admittance is the mean.
         if max(abs(first["current"]), abs(second["current"])) < DEAD_CURRENT:
             rows["v0"].append(0.0)
             rows["r0"].append(None)
@@ -544,8 +680,10 @@ def fit_corner(simulator, corner, amplitudes=AMPLITUDES):
     if len(live) < 3 or live != list(range(live[0], len(amplitudes))):
         raise MeasurementError(f"ill-conditioned fit, only amplitudes {[amplitudes[i] for i in live]} "
                                "deliver current")
-    if np.any(np.diff([rows["v0"][index] for index in live]) <= 0):
-        raise MeasurementError("ill-conditioned fit, V0 does not rise with the amplitude")
+    # Near turn-on the chords run through different rails, so V0 alone need not rise, but the
+    # pump's short-circuit current must
+    if np.any(np.diff([rows["v0"][index] / rows["r0"][index] for index in live]) <= 0):
+        raise MeasurementError("ill-conditioned fit, V0/R0 does not rise with the amplitude")
     for index in range(live[0]):
         rows["r0"][index] = rows["r0"][live[0]]
     return Fit(corner=corner, amplitudes=list(amplitudes), cmim_farad=cmim,
@@ -589,21 +727,107 @@ def frontend_rail(path):
     return mean
 
 
+def frontend_deck(simulator, name, point, nodes, stop):
+    values = {key.upper(): f"{nodes[key]:.6f}" for key in ["rail", *PUMP_NODES]}
+    deck = simulator.deck("frontend.sp", name, {
+        "VSOURCE": f"{source_amplitude(point['pin_dbm']):.6f}", "RLOAD": f"{point['rload']:g}",
+        "CLOAD": point["cload"], "STOP": f"{stop:.3e}", "DATA": name + ".dat", **values})
+    simulator.run(deck)
+    return os.path.join(simulator.folder, name + ".dat")
+
+
+def compare(fit, point, measured):
+    modelled = fit.solve(point["pin_dbm"], point["rload"])[1]
+    figure(f"vrail_fe_{point['label']}", measured)
+    figure(f"vrail_model_{point['label']}", modelled)
+    figure(point["figure"], 100 * abs(modelled - measured) / measured)
+
+
 def frontend_runs(simulator, fit, corner, points=FRONTEND_POINTS):
     for point in points:
         if corner not in point["preset"]:
             raise MeasurementError(f"no preset rail for corner {corner}")
         name = f"frontend_{point['label']}"
-        deck = simulator.deck("frontend.sp", name, {
-            "VSOURCE": f"{source_amplitude(point['pin_dbm']):.6f}", "RLOAD": f"{point['rload']:g}",
-            "CLOAD": point["cload"], "VPRESET": point["preset"][corner],
-            "STOP": f"{point['stop']:.3e}", "DATA": name + ".dat"})
-        simulator.run(deck)
-        measured = frontend_rail(os.path.join(simulator.folder, name + ".dat"))
-        modelled = fit.solve(point["pin_dbm"], point["rload"])[1]
-        figure(f"vrail_fe_{point['label']}", measured)
-        figure(f"vrail_model_{point['label']}", modelled)
-        figure(point["figure"], 100 * abs(modelled - measured) / measured)
+        path = frontend_deck(simulator, name, point, equal_steps(point["preset"][corner]), point["stop"])
+        compare(fit, point, frontend_rail(path))
+
+
+def low_start(fit, point):
+    """A first state for recording: the 1 Mohm block state nearest the modelled amplitude."""
+    amplitude = fit.solve(point["pin_dbm"], point["rload"])[0]
+    nearest = min(fit.points, key=lambda entry: abs(entry["amplitude"] - amplitude))
+    return dict(nearest["first"]["state"])
+
+
+def frontend_low(simulator, fit, presets, record=False, points=LOW_POINTS):
+    """The front end near turn-on from its recorded state; recording reruns it from the
+    extrapolated fixed point until a run of the checking length is flat."""
+    span = SLOW_WINDOW_CYCLES / FREQUENCY
+    columns = ["v(rail)"] + [f"v(xfe.xmult.{node})" for node in PUMP_NODES]
+    recorded = {}
+    for point in points:
+        name = f"frontend_{point['label']}"
+        if not record:
+            nodes = presets.get("frontend", {}).get(point["label"])
+            if not nodes:
+                raise MeasurementError(f"no recorded state for {name} at corner {fit.corner} "
+                                       "(make model-presets)")
+            compare(fit, point, frontend_rail(frontend_deck(simulator, name, point, nodes, point["stop"])))
+            continue
+
+        nodes = presets.get("frontend", {}).get(point["label"])
+        checked = bool(nodes)
+        nodes = nodes or low_start(fit, point)
+        for attempt in range(1, point["record_tries"] + 1):
+            # a recorded state is checked first, then each attempt runs long and extrapolates
+            if attempt > 1 or not checked:
+                path = frontend_deck(simulator, f"{name}_long_{attempt}", point, nodes, point["record_stop"])
+                _, means = window_means(path, columns, span, SLOW_LEAD)
+                nodes = dict(zip(["rail", *PUMP_NODES],
+                                 (float(value) for value in extrapolated_state(pairs(means)))))
+                progress(f"{name}_long_{attempt}: rail {means[-1][0]:.5f} V at the end, extrapolated "
+                         f"{nodes['rail']:.5f} V")
+            try:
+                measured = frontend_rail(frontend_deck(simulator, f"{name}_check_{attempt}", point, nodes,
+                                                       point["stop"]))
+            except MeasurementError as error:
+                progress(f"{name}_check_{attempt}: {error}")
+                continue
+            recorded[point["label"]] = nodes
+            compare(fit, point, measured)
+            break
+        else:
+            raise MeasurementError(f"{name}: no flat run after {point['record_tries']} extrapolations")
+    return recorded
+
+
+def record_presets(path, fit, frontend):
+    """Write the settled states of the slow block runs and of the front end at the corner."""
+    block = {}
+    for entry in fit.points:
+        if entry["amplitude"] < SLOW_BELOW:
+            for (hold, ohms, _), part in zip(BLOCK_POINTS[entry["amplitude"]], ("first", "second")):
+                block[preset_key(entry["amplitude"], ohms)] = entry[part]["state"]
+    with open(path, "w", encoding="ascii") as stream:
+        json.dump({"corner": fit.corner, "block": block, "frontend": frontend}, stream, indent=1)
+
+
+def merge_presets(paths, out):
+    """Gather each corner's recorded states into the presets file that the benches read."""
+    corners = {}
+    for path in paths:
+        try:
+            with open(path, "r", encoding="ascii") as stream:
+                states = json.load(stream)
+            corners[states["corner"]] = {"block": states["block"], "frontend": states["frontend"]}
+        except (OSError, ValueError, KeyError) as error:
+            raise MeasurementError(f"{path}: no recorded states ({error})") from None
+    with open(out, "w", encoding="ascii") as stream:
+        json.dump({"generator": "written by `make model-presets` (python3 -m alfrec.model --low "
+                                "--record at each corner, then --merge); do not edit",
+                   "corners": corners}, stream, indent=1, sort_keys=True)
+        stream.write("\n")
+    progress(f"wrote {out} with {', '.join(sorted(corners))}")
 
 
 # ---- Command ----
@@ -619,28 +843,48 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m alfrec.model",
         description="Fit the rail model at the run's corner from its own block runs, print its "
-                    "figures, or with --frontend check it against the whole front end.")
+                    "figures, or with --frontend or --low check it against the whole front end.")
     parser.add_argument("--frontend", action="store_true",
                         help="fit around the agreement points and compare with the whole front end there")
     parser.add_argument("--low", action="store_true",
-                        help="compare with the whole front end at -20 dBm into 1 Mohm")
+                        help="fit near turn-on and compare with the whole front end at -20 dBm into 1 Mohm")
+    parser.add_argument("--sweep", action="store_true",
+                        help="fit every amplitude, near turn-on too, for the sweep and the yield")
+    parser.add_argument("--record", action="store_true",
+                        help="with --low, settle the slow runs and the front end and write their states")
+    parser.add_argument("--merge", nargs="+", metavar="STATES",
+                        help="gather the corners' recorded states into the presets file and stop")
     args = parser.parse_args(argv)
+    if args.merge:
+        merge_presets(args.merge, PRESETS)
+        return 0
+    if args.record and not args.low:
+        parser.error("--record goes with --low")
 
     # collect the run's setting
     folder = environment_path("SIGNOFF_DIR")
     corner = environment_path("SIGNOFF_CORNER")
     simulator = Simulator(folder, environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST"))
+    presets = load_presets(corner)
     started = time.time()
 
     # fit, then print the model's own figures or compare it with the transistors
-    if args.low:
-        simulator.timeout = 1800
-    fit = fit_corner(simulator, corner, AGREEMENT_AMPLITUDES if args.frontend else AMPLITUDES)
+    if args.frontend:
+        amplitudes = AGREEMENT_AMPLITUDES
+    elif args.low:
+        amplitudes = LOW_AMPLITUDES
+    elif args.sweep:
+        amplitudes = AMPLITUDES
+    else:
+        amplitudes = FIGURE_AMPLITUDES
+    fit = fit_corner(simulator, corner, amplitudes, presets, args.record)
     fit.save(os.path.join(folder, "fit.json"))
     if args.frontend:
         frontend_runs(simulator, fit, corner)
     elif args.low:
-        frontend_runs(simulator, fit, corner, LOW_POINTS)
+        recorded = frontend_low(simulator, fit, presets, args.record)
+        if args.record:
+            record_presets(os.path.join(folder, "presets.json"), fit, recorded)
     else:
         model_figures(fit)
     progress(f"{simulator.cpu:.1f} CPU-s of ngspice, {time.time() - started:.1f} s")

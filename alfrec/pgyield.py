@@ -55,7 +55,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m alfrec.pgyield",
         description="Fraction of parts whose pg asserts and stays asserted at low input.")
-    parser.add_argument("fit", help="fit.json of the corner's modelfit run")
+    parser.add_argument("fit", help="fit.json of the corner's modelsweep run")
     parser.add_argument("values", help="values.csv of a sign-off run with the pgthresh samples")
     parser.add_argument("--dip", type=float, default=0.0, help="rail dip after pg asserts, in V")
     args = parser.parse_args(argv)

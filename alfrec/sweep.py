@@ -42,7 +42,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m alfrec.sweep",
         description="Sweep the fitted model from -20 to +10 dBm at each corner.")
-    parser.add_argument("fits", nargs="+", help="fit.json of each corner's modelfit run")
+    parser.add_argument("fits", nargs="+", help="fit.json of each corner's modelsweep run")
     parser.add_argument("--out", required=True, help="CSV to write")
     args = parser.parse_args(argv)
 

@@ -206,3 +206,39 @@ def test_yield_needs_matched_threshold_samples(tmp_path):
     assert list(hyst) == pytest.approx([0.150, 0.160])
     with pytest.raises(MeasurementError, match="no matched"):
         pgyield.threshold_samples(str(good), "tt")
+
+
+def test_extrapolation_finds_the_fixed_point():
+    print("snapshots of x -> M x + b, three modes of 0.9, 0.6 and 0.3 a window")
+    rng = np.random.default_rng(7)
+    basis = rng.normal(size=(3, 3))
+    matrix = basis @ np.diag([0.9, 0.6, 0.3]) @ np.linalg.inv(basis)
+    offset = np.array([0.2, -0.1, 0.05])
+    fixed = np.linalg.solve(np.eye(3) - matrix, offset)
+    states = [np.zeros(3)]
+    for _ in range(5):
+        states.append(matrix @ states[-1] + offset)
+    assert np.allclose(model.extrapolated_state(states), fixed, atol=1e-9)
+    assert not np.allclose(states[-1], fixed, atol=1e-2)
+
+
+def test_extrapolation_needs_three_snapshots():
+    print("two snapshots")
+    with pytest.raises(MeasurementError, match="three snapshots"):
+        model.extrapolated_state([[0.0, 1.0], [0.5, 1.5]])
+
+
+def test_missing_presets_start_from_equal_steps(tmp_path):
+    print("no presets file, and a presets file that is not JSON")
+    assert model.load_presets("tt", str(tmp_path / "none.json")) == {}
+    garbled = tmp_path / "presets.json"
+    garbled.write_text("{\"corners\": {\"tt\": ", encoding="ascii")
+    with pytest.raises(MeasurementError, match="not JSON"):
+        model.load_presets("tt", str(garbled))
+
+
+def test_r0_interpolates_on_a_log_scale():
+    print("R0 of 1 Mohm and 10 kohm at 0.2 and 0.6 V: 100 kohm halfway")
+    fit = flat_fit(0.7, 12e3)
+    fit.r0 = [1e6, 10e3, 10e3]
+    assert fit.at("r0", 0.4) == pytest.approx(100e3, rel=1e-9)

@@ -20,24 +20,23 @@ Cpg pg 0 20f
 * An .ic on the rail fails the operating point of the whole front end, so each node is held by
 * a source through a switch that opens 0.1 ns into the run. The operating point then starts the
 * reference and the comparator at the preset rail.
-.param vpreset=@VPRESET@
 Vrelease release 0 pwl(0 1 0.1n 0)
 .model hold sw vt=0.5 ron=10 roff=1e14
-Vrail hrail 0 {vpreset}
+Vrail hrail 0 @RAIL@
 Srail hrail rail release 0 hold
-Vb1 hb1 0 {vpreset/4}
+Vb1 hb1 0 @B1@
 Sb1 hb1 xfe.xmult.b1 release 0 hold
-Vb2 hb2 0 {vpreset/2}
+Vb2 hb2 0 @B2@
 Sb2 hb2 xfe.xmult.b2 release 0 hold
-Vb3 hb3 0 {3*vpreset/4}
+Vb3 hb3 0 @B3@
 Sb3 hb3 xfe.xmult.b3 release 0 hold
-Va1 ha1 0 {vpreset/8}
+Va1 ha1 0 @A1@
 Sa1 ha1 xfe.xmult.a1 release 0 hold
-Va2 ha2 0 {3*vpreset/8}
+Va2 ha2 0 @A2@
 Sa2 ha2 xfe.xmult.a2 release 0 hold
-Va3 ha3 0 {5*vpreset/8}
+Va3 ha3 0 @A3@
 Sa3 ha3 xfe.xmult.a3 release 0 hold
-Va4 ha4 0 {7*vpreset/8}
+Va4 ha4 0 @A4@
 Sa4 ha4 xfe.xmult.a4 release 0 hold
 
 * trapezoidal steps of 34 ps, as in the charge bench, because gear loses charge every cycle
@@ -48,9 +47,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(rail) v(pg)
+save v(rail) v(pg) v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1)
++ v(xfe.xmult.b2) v(xfe.xmult.b3)
 tran 137p @STOP@ 0 34p
-linearize v(rail) v(pg)
-wrdata @DATA@ v(rail) v(pg)
+linearize v(rail) v(pg) v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1)
++ v(xfe.xmult.b2) v(xfe.xmult.b3)
+wrdata @DATA@ v(rail) v(pg) v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1)
++ v(xfe.xmult.b2) v(xfe.xmult.b3)
 .endc
 .end

@@ -7,6 +7,10 @@ Vrf rfin 0 sin(0 @AMPLITUDE@ 915e6)
 Xmult rfin rail 0 multiplier
 Vhold hold 0 @HOLD@
 Rhold hold rail @OHMS@
+* the rail's next stage, the specification's 10 pF load, which holds the rail still at 915 MHz
+* Without it the last diode's capacitance carries a4's swing onto the rail, that diode sees less
+* of the drive, and near turn-on the pump delivered a quarter less than in the front end.
+Crail rail 0 10p
 
 * preset the rail and the pump nodes
 .ic v(rail)=@RAIL@ v(xmult.b1)=@B1@ v(xmult.b2)=@B2@ v(xmult.b3)=@B3@
