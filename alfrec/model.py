@@ -75,10 +75,11 @@ PUMP_NODES = ("a1", "a2", "a3", "a4", "b1", "b2", "b3")
 # Near turn-on the pump's slowest internal mode lasts 5 to over 100 us (3 pF pump capacitors
 # through diodes that carry nanoamps), so these block runs start from the settled nodes of a
 # recorded run (PRESETS) and are judged over 1 us windows: the rail current's change between the
-# last two windows, carried over 30 us, must stay within 1 % (0.25 nA floor, because 1 us means
-# through 100 kohm scatter by 0.01 nA), or below turn-on both windows must carry under half a
-# nanoamp after an extrapolation. A run that drifts is rerun for 16 us from the fixed point that
-# minimal polynomial extrapolation finds in its last seven 2 us means.
+# last two windows, carried over 30 us, must stay within 1 % and 0.25 nA, plus what a 2 uV scatter
+# of a 1 us mean of the rail makes of it through the load (1 us means at tt, 0.35 V, held through
+# 100 kohm, scatter by about 1 uV), or below turn-on both windows must carry under half a nanoamp
+# after an extrapolation. A run that drifts is rerun for 16 us from the fixed point that minimal
+# polynomial extrapolation finds in its last seven 2 us means.
 SLOW_BELOW = 0.5
 SLOW_WINDOW_CYCLES = 915
 SLOW_LEAD = 1e-6
@@ -87,6 +88,7 @@ SLOW_FIRST = 16e-6
 SLOW_TRIES = 4
 SLOW_HORIZON = 30e-6
 SLOW_FLOOR = 0.25e-9
+SLOW_SCATTER = 2e-6
 SLOW_SNAPSHOTS = 7
 PRESETS = os.path.join(DECKS, "presets.json")
 
@@ -558,7 +560,8 @@ def slow_block_run(simulator, name, amplitude, hold, ohms, rail, preset=None, tr
         drift = abs(currents[-1] - currents[-2]) * SLOW_HORIZON / span
         point["state"] = dict(zip(["rail", *PUMP_NODES], (float(value) for value in means[-1])))
         dead = max(abs(currents[-1]), abs(currents[-2])) < DEAD_CURRENT / 2 and (preset or attempt > 1)
-        if dead or drift <= BLOCK_DRIFT * abs(currents[-1]) + SLOW_FLOOR:
+        allowed = BLOCK_DRIFT * abs(currents[-1]) + SLOW_FLOOR + SLOW_SCATTER / ohms * SLOW_HORIZON / span
+        if dead or drift <= allowed:
             return point
         progress(f"{run_name}: the last two windows carry {currents[-2] * 1e9:.4f} and "
                  f"{currents[-1] * 1e9:.4f} nA, rerun from the extrapolated nodes")
