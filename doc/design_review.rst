@@ -63,13 +63,14 @@ Plan review
    * - R6
      - Model agreement at -10 dBm into 1 Mohm, where the clamp hides errors in V0 and R0.
      - moderate
-     - The model takes the clamp's I-V from its own block run and is also compared at one unclamped
-       point, -10 dBm into 50 kohm. The second unclamped point, -20 dBm into 1 Mohm, is not run
-       (signoff/pending). At -10 dBm into 1 Mohm the clamp carries more than the load at tt and ff
-       (3.1 and 6.9 uA against 2.5 and 2.3 uA in the model's fit), so the 50 kohm row is the one
-       that holds V0 and R0 there.
-     - The model bench (model_agreement and model_err_50k) and the modelfit bench, whose rows fail
-       under the planted fault that oversizes the L-match cmim.
+     - The model takes the clamp's I-V from its own block run and is also compared at two
+       unclamped points, -10 dBm into 50 kohm and -20 dBm into 1 Mohm, the second near turn-on from
+       recorded settled states. At -10 dBm into 1 Mohm the clamp carries more than the load at tt
+       and ff (3.1 and 6.9 uA against 2.5 and 2.3 uA in the model's fit), so the 50 kohm row is the
+       one that holds V0 and R0 there.
+     - The model bench (model_agreement and model_err_50k), the modellow bench (model_err_m20dbm)
+       and the modelfit bench, whose rows fail under the planted fault that oversizes the L-match
+       cmim.
    * - R7
      - At +10 dBm the first pump node swings below the substrate, which forward-biases the n-well,
        and the conducting diodes drive the vertical PNP. The kit's models hold neither path.

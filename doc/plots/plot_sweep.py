@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import os
 import sys
 
 import matplotlib
@@ -35,6 +36,23 @@ def transistor_points(rows, name):
         pin = [float(setting.split("=")[1]) for setting in settings if setting.startswith("pin_dbm=")]
         if pin:
             points.append((corner, pin[0], float(row["value"])))
+    return points
+
+
+def frontend_m20dbm(values_path):
+    """(corner, -20, rail) of the front end at -20 dBm, from the modellow bench's command logs
+    beside the values."""
+    points = []
+    for corner in CORNERS:
+        path = os.path.join(os.path.dirname(values_path), "modellow", corner, "command.log")
+        try:
+            with open(path, encoding="ascii") as stream:
+                found = [line.split("=")[1] for line in stream if line.startswith("vrail_fe_m20dbm =")]
+        except OSError as error:
+            sys.exit(f"plot_sweep: {error}")
+        if len(found) != 1:
+            sys.exit(f"plot_sweep: {path} has no single vrail_fe_m20dbm")
+        points.append((corner, -20.0, float(found[0])))
     return points
 
 
@@ -76,6 +94,8 @@ def main():
     for name, marker in (("rail_m10dbm", "o"), ("rail_m14dbm", "o"), ("clamp_p10dbm", "^")):
         for corner, pin, value in transistor_points(values, name):
             axes.plot(pin, value, marker, color=COLORS[corner], markerfacecolor="none")
+    for corner, pin, value in frontend_m20dbm(args.values):
+        axes.plot(pin, value, "o", color=COLORS[corner], markerfacecolor="none")
     axes.plot([], [], "o", color="grey", markerfacecolor="none", label="extracted core, settled")
     axes.plot([], [], "^", color="grey", markerfacecolor="none", label="extracted core, highest")
     axes.axhline(1.8, color="grey", linewidth=0.8, linestyle="--")

@@ -20,8 +20,8 @@ The front end runs from its own rail and has no supply pin.
 
 ## Results
 
-The figures below are from the whole sign-off run of `make test` on a clean clone of commit 850f37b
-(`signoff run signoff/alfrec.toml`, 8 cores, 1261 s for the rows, 23.4 minutes for all of CI). The
+The figures below are from the whole sign-off run of `make test` on a clean clone of commit 26d205d
+(`signoff run signoff/alfrec.toml`, 8 cores, 1483 s for the rows, 27.3 minutes for all of CI). The
 corners are those of the specification: tt (27 C), ss (0 C, res and cap wcs) and ff (70 C, res and
 cap bcs). The multiplier and the clamp are simulated as extracted from their layout, with the n-well
 junctions added (`make extract`). The reference, divider, comparator and L-match cmim are schematic,
@@ -45,7 +45,7 @@ the extracted core (Alfrec datasheet, Rail model). The worst corner is given.
 | clamp_leak | at most 200 nA | 85.0 nA | ff | extracted clamp | met |
 | ref_startup | at most 1.25 V | 1.081 V | ss, 10 us ramp | schematic | met |
 | clamp_stability | at least 45 deg | 100.3 deg | ss, 1 mA | extracted clamp | met |
-| model_agreement | at most 10 % | 2.95 % | ss | model against extracted core | met |
+| model_agreement | at most 10 % | 0.99 % | tt | model against extracted core | met |
 | rail_m14dbm (stretch) | at least 1.8 V | 1.058 V | ss | extracted core | missed |
 | pce_m8dbm (stretch) | at least 25 % | 16.40 % | tt | extracted core | missed |
 
@@ -62,22 +62,21 @@ The project's own rows in the same run:
 | pg_reassert_dropout | at least 1.25 V | 1.897 V | ff |
 | ref_startup_mc (20 samples, ss) | at most 1.25 V | 1.179 V | ss, 10 us ramp |
 | pg_dip_m10dbm | at most 50 mV | 3.23 mV | ss |
-| model_err_50k (model against extracted core, -10 dBm, 50 kohm) | at most 10 % | 7.15 % | ss |
-| model_rail_m10dbm (model, -10 dBm, 1 Mohm) | at least 1.8 V | 2.300 V | ff |
-| model_sensitivity (model, 1.8 V into 1 Mohm) | at most -10 dBm | -12.10 dBm | ss |
+| model_err_50k (model against extracted core, -10 dBm, 50 kohm) | at most 10 % | 0.86 % | ff |
+| model_err_m20dbm (model against extracted core, -20 dBm, 1 Mohm) | at most 10 % | 8.85 % | ss |
+| model_rail_m10dbm (model, -10 dBm, 1 Mohm) | at least 1.8 V | 2.309 V | ff |
+| model_sensitivity (model, 1.8 V into 1 Mohm) | at most -10 dBm | -12.78 dBm | tt |
 
 The drawn blocks have their own configurations. `signoff run signoff/clamp.toml` and `signoff run
 signoff/multiplier.toml` ended SIGNOFF PASS in the same run: zero DRC errors, LVS matched, and the
 block rows multiplier_rail and clamp_rail_100ua met at every corner. The three planted faults are
 caught: the layout fault (one diode's well on its source) by LVS, the comparator's pull-up on a
-mistyped net by pg_rise, and the L-match cmim at four times its size by model_rail_m10dbm (0.147 V
-at ss).
+mistyped net by pg_rise, and the L-match cmim at four times its size by model_rail_m10dbm (0.091 V at ss).
 
 ![Rail and pg at -10 dBm, tt](doc/plots/charge_tt.png)
 
 Rows marked open are on signoff/pending with their reason. The efficiency row is missed after four
-recorded attempts (Alfrec design notes, Record of attempts). The model's agreement at -20 dBm into 1
-Mohm is not run and is on the same list. The Alfrec datasheet gives every row at every
+recorded attempts (Alfrec design notes, Record of attempts). The Alfrec datasheet gives every row at every
 corner with its margin, the error budget, the estimates, the model's sweep and the power-good yield.
 The crossings of the specification's ranges, the clamp's harvester steps and the run times are
 recorded in the design notes.
@@ -95,7 +94,7 @@ the settled rail (vrail), the settling time (t_settle_us) and the time at which 
 
 Run the tests that CI runs: the measurement and model tests, the layout and extraction of the
 core, the whole sign-off of every configuration in signoff/ and the list of open items. It takes
-about 24 minutes on 8 cores, and its runs add up to about 2.7 hours on one core:
+about 27 minutes on 8 cores, and its runs add up to about 3.2 hours on one core:
 
     make test
 
@@ -104,10 +103,11 @@ what CI has no time for:
 
 | command | what it does | time on one core |
 |---|---|---|
-| `make model` | fits the rail model at tt, ss and ff (modelfit bench) into build/model | about 4 minutes |
-| `make sweep` | `make model`, then the model from -20 to +10 dBm at each corner | about 4 minutes |
-| `make pg-yield` | `make model`, 40 pgthresh mismatch samples at ss, and the power-good yield over 10,000 draws | about 7 minutes |
-| `make model-m20dbm` | the model against the whole front end at -20 dBm into 1 Mohm, 40 us at each corner | about 16 minutes a corner at tt and ff (at ss the run passed the 900 s limit of that time) |
+| `make model` | fits the rail model over the whole input range at tt, ss and ff (modelsweep bench) into build/model | about 10 minutes (2.5 to 3.7 a corner) |
+| `make sweep` | `make model`, then the model from -20 to +10 dBm at each corner | `make model` and a few seconds |
+| `make pg-yield` | `make model`, 40 pgthresh mismatch samples at ss, and the power-good yield over 10,000 draws | `make model` and about 3 minutes |
+| `make model-m20dbm` | the model against the whole front end at -20 dBm into 1 Mohm at each corner, from the recorded states (the modellow bench that CI runs) | about 3 to 4 minutes a corner |
+| `make model-presets` | records the settled states near turn-on at each corner into benches/model/presets.json | from the recorded states about 4 minutes a corner at tt and ff; from equal steps over an hour at ss, where the bench has 150 minutes |
 | `make noise` | the power-good threshold noise estimate at each corner | under a minute |
 | `make plots` | redraws the PNGs in doc/plots from the last `make demo`, `make test` and `make sweep` | under a minute |
 | `make sweep-width` | the diode width sweep through the L-match | about 3 minutes (not timed again) |

@@ -76,7 +76,7 @@ The reference, divider, comparator and lmatch cmim are not drawn yet.
 ## Performance
 
 Unless noted, every figure is from the whole sign-off run of `make test` on a clean clone of commit
-850f37b, with the multiplier and clamp extracted from their layout and the other blocks as
+26d205d, with the multiplier and clamp extracted from their layout and the other blocks as
 schematics with the kit's junction areas and estimated wire loads. The corners are tt (27 C), ss
 (0 C, resistors and capacitors wcs) and ff (70 C, resistors and capacitors bcs). Margin is given
 against the specification's limit at the worst corner.
@@ -97,7 +97,7 @@ against the specification's limit at the worst corner.
 | clamp leakage at 1.8 V (clamp_leak) | at most 200 nA | 25.9 nA | 14.4 nA | 85.0 nA | 115.0 nA | extracted clamp |
 | reference start-up, 10 us ramp (ref_startup) | at most 1.25 V | 0.955 V | 1.081 V | 0.869 V | 0.169 V | schematic |
 | clamp phase margin, 10 uA to 1 mA (clamp_stability) | at least 45 deg | 101.5 deg | 100.3 deg | 103.1 deg | 55.3 deg | extracted clamp |
-| model against transistors, -10 dBm, 1 Mohm (model_agreement) | at most 10 % | 0.94 % | 2.95 % | 0.32 % | 7.05 % | model against extracted core |
+| model against transistors, -10 dBm, 1 Mohm (model_agreement) | at most 10 % | 0.99 % | 0.02 % | 0.05 % | 9.01 % | model against extracted core |
 | rail at -14 dBm (rail_m14dbm, stretch) | at least 1.8 V | 1.267 V | 1.058 V | 1.565 V | missed | extracted core |
 | efficiency at -8 dBm (pce_m8dbm, stretch) | at least 25 % | 16.40 % | | | missed | extracted core |
 
@@ -114,9 +114,10 @@ The project holds further rows of its own, in the same run:
 | rail at pg reassertion after the dropout (pg_reassert_dropout) | at least 1.25 V | 1.976 V | 1.969 V | 1.897 V | extracted core |
 | reference start-up, 20 mismatch samples at ss (ref_startup_mc) | at most 1.25 V | | 1.179 V | | schematic |
 | rail dip as pg asserts (pg_dip_m10dbm) | at most 50 mV | 2.94 mV | 3.23 mV | 2.91 mV | extracted core |
-| model against transistors, -10 dBm, 50 kohm (model_err_50k) | at most 10 % | 4.95 % | 7.15 % | 4.91 % | model against extracted core |
-| model's rail, -10 dBm, 1 Mohm (model_rail_m10dbm) | at least 1.8 V | 2.533 V | 2.678 V | 2.300 V | model |
-| model's sensitivity for 1.8 V into 1 Mohm (model_sensitivity) | at most -10 dBm | -12.32 dBm | -12.10 dBm | -12.89 dBm | model |
+| model against transistors, -10 dBm, 50 kohm (model_err_50k) | at most 10 % | 0.16 % | 0.57 % | 0.86 % | model against extracted core |
+| model against transistors, -20 dBm, 1 Mohm (model_err_m20dbm) | at most 10 % | 6.43 % | 8.85 % | 3.71 % | model against extracted core |
+| model's rail, -10 dBm, 1 Mohm (model_rail_m10dbm) | at least 1.8 V | 2.532 V | 2.759 V | 2.309 V | model |
+| model's sensitivity for 1.8 V into 1 Mohm (model_sensitivity) | at most -10 dBm | -12.78 dBm | -13.14 dBm | -13.00 dBm | model |
 
 ![Rail and pg at -10 dBm, tt](plots/charge_tt.png)
 
@@ -176,26 +177,30 @@ transistor points.
 
 | input (dBm) | rail into 1 Mohm, tt / ss / ff (V) | efficiency into 50 kohm, tt / ss / ff (%) |
 |---|---|---|
-| -20 | 0.02 / 0.00 / 0.07 | 0.00 / 0.00 / 0.01 |
-| -16 | 0.38 / 0.41 / 0.73 | 0.11 / 0.34 / 2.22 |
-| -14 | 1.06 / 0.99 / 1.36 | 2.70 / 1.22 / 5.31 |
-| -12 | 1.96 / 1.85 / 2.10 | 6.13 / 4.10 / 8.95 |
-| -10 | 2.53 / 2.68 / 2.30 | 10.59 / 8.16 / 13.37 |
-| -5 | 2.69 / 2.91 / 2.45 | 22.17 / 20.30 / 24.32 |
-| 0 | 2.77 / 2.98 / 2.53 | 14.42 / 16.71 / 12.04 |
-| +10 | 2.92 / 3.12 / 2.70 | 1.68 / 1.92 / 1.44 |
+| -20 | 0.04 / 0.00 / 0.20 | 0.00 / 0.00 / 0.06 |
+| -16 | 0.61 / 0.57 / 0.83 | 0.78 / 0.28 / 1.73 |
+| -14 | 1.22 / 1.36 / 1.34 | 3.80 / 2.00 / 5.10 |
+| -12 | 2.06 / 2.21 / 2.14 | 7.81 / 5.13 / 10.36 |
+| -10 | 2.53 / 2.76 / 2.31 | 11.76 / 9.36 / 14.54 |
+| -5 | 2.70 / 2.92 / 2.45 | 23.40 / 21.08 / 25.21 |
+| 0 | 2.77 / 2.99 / 2.54 | 14.54 / 16.85 / 12.15 |
+| +10 | 2.92 / 3.12 / 2.70 | 1.68 / 1.93 / 1.44 |
 
-These are model figures (`make sweep`). The model reads 7 to 17 % below the extracted core at
--14 dBm, and its lowest points (below -15 dBm) are a rough guide only. The sensitivity for a 1.8 V
-rail into 1 Mohm is -12.3 dBm at tt, -12.1 dBm at ss and -12.9 dBm at ff (`make model`).
+These are model figures (`make sweep`). Against the extracted core the model is within 1 % at -10
+dBm into 1 Mohm and into 50 kohm, within 9 % at -20 dBm into 1 Mohm, and within 0.1 % of
+the pce bench's 11.73 % at tt. At -14 dBm it reads 4 % below the charge bench at tt, 14 % below at
+ff and 28 % above at ss (1.217, 1.340 and 1.357 V against 1.267, 1.565 and 1.058 V); that gap is
+not explained yet, so read the model between -18 and -12 dBm as a guide within about 30 %. The
+sensitivity for a 1.8 V rail into 1 Mohm is -12.8 dBm at tt, -13.1 dBm at ss and -13.0 dBm at ff
+(`make model`).
 
 ### Power-good yield at low input
 
 At ss and 0 C, over 10,000 drawn parts (`make pg-yield`, the model's rail with the diodes'
 spread, and the rising and falling thresholds fitted to 40 mismatch samples), pg asserts and stays
-asserted in no part up to -13 dBm, in 12.5 % at -12.75 dBm, 99.4 % at -12.5 dBm and in every part
-from -12.25 dBm up. Plan on at least -12 dBm of available power for a reliable pg at the slow
-corner.
+asserted in no part up to -14 dBm, in 4.5 % at -13.75 dBm, 99.97 % at -13.5 dBm and in every part
+from -13.25 dBm up. Because the model reads 28 % above the charge bench at -14 dBm at ss, plan on
+at least -12 dBm of available power for a reliable pg at the slow corner.
 
 ![Power-good thresholds over mismatch](plots/pg_histogram.png)
 
@@ -206,11 +211,6 @@ corner.
 | pce_m10dbm | at least 15 % | 11.73 % at tt (11.96 % in the fourth recorded attempt) | unmet after four recorded attempts |
 | rail_m14dbm (stretch) | at least 1.8 V | 1.058 V at ss | missed, gates nothing |
 | pce_m8dbm (stretch) | at least 25 % | 16.40 % at tt | missed, gates nothing |
-
-The model is also not compared with the extracted core at -20 dBm into 1 Mohm in CI. The front end
-is near its turn-on there and its rail settles too slowly for the CI time. A 40 us run (`make
-model-m20dbm`, not settled) gave 0.040 V at tt and 0.208 V at ff against the model's 0.020 and
-0.072 V, so do not use the model below about -16 dBm.
 
 ## Layout
 

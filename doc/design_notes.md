@@ -354,35 +354,50 @@ designed, and at ff_hot_low the 774 nA at 1.8 V is above the 700 nA that the spe
 
 The model (alfrec/model.py) is Vout = V0/(R0/RL + 1/n) with n = 4, so V0 is the open-circuit rail
 of one stage and n R0 the pump's output resistance. It is fitted at each corner from the
-corner's own block runs, which the two command benches make through the sign-off's header and
+corner's own block runs, which the command benches make through the sign-off's header and
 netlist:
 
 | block run | what it gives |
 |---|---|
-| extracted multiplier, a sine of fixed amplitude at rfin, two loads | V0 and R0 at that amplitude (the chord through the two points), and the input admittance from the fundamental of the rfin current |
+| extracted multiplier, a sine of fixed amplitude at rfin, two loads, the rail carrying the specification's 10 pF | V0 and R0 at that amplitude (the chord through the two points), and the input admittance from the fundamental of the rfin current |
 | clamp, DC sweep of the rail 0 to 3.6 V | the clamp's I-V |
 | reference, divider and comparator, the same sweep | the quiescent current |
 | lmatch cmim, AC at 915 MHz | the match capacitance |
 | 40 diode-connected HV PMOS diodes with the kit's mismatch sections, 10 uA each | the spread of the diode drop |
 
-Up to 0.85 V at rfin the two loads are the figures' own, 1 Mohm and 50 kohm, so each chord runs
-through the rails that the figures use. Above that the rail would pass the clamp, so it is held
-near 1.6 V and 3.1 V through 10 kohm or 300 ohm. The amplitude at rfin is solved from the
-available power through the 50 ohm source, the inductor with its Q of 40 (7.8 ohm), the 100 fF
-pad, the cmim and the fitted admittance, which is the model's matching loss. The rail is then
-solved with the load, the clamp and the quiescent current drawn together. V0 and R0 are
-interpolated linearly between the amplitudes 0.3, 0.4, 0.55, 0.7, 0.85, 1.05, 1.5 and 2.2 V. An
-amplitude whose two runs deliver under 10 nA counts as below turn-on (V0 zero); this is 0.3 V at
-tt and ss and 0.4 V at ss. The diode-drop spread is carried into V0 as that of 2n independent
-diodes in series, divided over n stages.
+From 0.55 to 0.85 V at rfin the two loads are the figures' own, 1 Mohm and 50 kohm, so each chord
+runs through the rails that the figures use. Above that the rail would pass the clamp, so it is
+held near 1.6 V and 3.1 V through 10 kohm or 300 ohm. Near turn-on (0.3, 0.325, 0.35 and 0.4 V)
+the pump is a current source of nanoamps, which neither 50 kohm nor 10 Mohm tells apart from 1
+Mohm at ss, so the second point there holds the rail through 100 kohm at 0.2 V above the rail of the 1 Mohm
+point. A fixed held level did not serve every corner (design failures, below). The amplitude at rfin is solved from the available power through the 50 ohm source, the
+inductor with its Q of 40 (7.8 ohm), the 100 fF pad, the cmim and the fitted admittance, which is
+the model's matching loss. The rail is then solved with the load, the clamp and the quiescent
+current drawn together. V0 is interpolated linearly between the amplitudes, and R0 on a log scale,
+because near turn-on it falls exponentially with the amplitude (the pump's current triples every
+25 mV there). An amplitude whose two runs deliver under 1 nA counts as below turn-on (V0 zero). The
+diode-drop spread is carried into V0 as that of 2n independent diodes in series, divided over n
+stages.
 
-The pump's slowest internal mode lasts microseconds at a few microamps, so a run from nodes
-preset in equal steps does not settle within a short run (design failures, below). Each block run
-therefore starts 0.7 us from equal steps, extrapolates each pump node's mean from three windows of
-183 cycles to its geometric limit, and reruns 0.6 us from there, up to five times, until the two
-halves of the last 366 cycles agree within 1 % (0.5 nA floor). At the lowest amplitudes (0.3 and
-0.4 V, tens of nanoamps) the settled point still moves by up to a fifth with the preset, so the
-sweep below -15 dBm is a rough guide only.
+The block runs carry the rail's next stage, the specification's 10 pF. Without it the last diode's
+capacitance carries the swing of its pump node onto the rail, that diode sees less of the drive,
+and the pump delivers less than in the front end (design failures, below).
+
+The pump's slowest internal mode lasts microseconds at a few microamps, so a run from nodes preset
+in equal steps does not settle within a short run. From 0.55 V up each block run therefore starts
+0.7 us from equal steps, extrapolates each pump node's mean from three windows of 183 cycles to
+its geometric limit, and reruns 0.6 us from there, up to five times, until the two halves of the
+last 366 cycles agree within 1 % (0.5 nA floor). Near turn-on the slowest mode lasts 5 to over 100
+us (3 pF pump capacitors through diodes that carry nanoamps), so those runs are judged over 1 us
+windows: the rail current's change between the last two windows, carried over 30 us, must stay
+within 1 % (0.1 nA floor). They start from settled states recorded by `make model-presets`
+(benches/model/presets.json) and last 3 us. A run that drifts is rerun for 16 us from the fixed
+point that minimal polynomial extrapolation finds in its last seven 2 us means (up to four runs,
+eight when recording). Recording starts each run from equal steps.
+
+The figures' fit (`modelfit` in CI) takes the amplitudes from 0.55 V up, where the -10 dBm and
+sensitivity figures lie. `make model` fits every amplitude (the `modelsweep` bench) for the sweep
+and the yield.
 
 ### Agreement with the extracted core
 
@@ -392,76 +407,104 @@ neighbouring amplitudes and the agreement points lie there, and then runs the wh
 of earlier transistor runs, held on the rail and the pump nodes through switches that open 0.1 ns
 into the run, and the figure is read by the rule of the charge bench. The -10 dBm runs at 1 Mohm
 last 3.5 us (the rail's time constant there is about 2.3 us) and those at 50 kohm 2.5 us.
-Whole sign-off run of `make test` on a clean clone of 850f37b (the model bench's command log at
-each corner):
+Whole sign-off run of `make test` on a clean clone of 26d205d (the model bench's command log at each
+corner):
 
 | corner | transistors, 1 Mohm (V) | model, 1 Mohm (V) | err_pct | transistors, 50 kohm (V) | model, 50 kohm (V) | err_50k_pct | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.5575 | 2.5335 | 0.94 | 0.7657 | 0.7278 | 4.95 | 162 |
-| ss | 2.7595 | 2.6780 | 2.95 | 0.6879 | 0.6387 | 7.15 | 173 |
-| ff | 2.3074 | 2.3000 | 0.32 | 0.8599 | 0.8177 | 4.91 | 191 |
+| tt | 2.5575 | 2.5321 | 0.99 | 0.7657 | 0.7669 | 0.16 | 205 |
+| ss | 2.7595 | 2.7589 | 0.02 | 0.6880 | 0.6841 | 0.57 | 198 |
+| ff | 2.3074 | 2.3085 | 0.05 | 0.8599 | 0.8525 | 0.86 | 218 |
 
-At -10 dBm into 1 Mohm the clamp carries more current
-than the load at tt and ff (3.1 and 6.9 uA against 2.5 and 2.3 uA), so the 50 kohm point is the
-one that holds V0 and R0. The model reads low at 50 kohm at every corner, by 5 to 7 %. The cause
-is not isolated. The chord passes through the 50 kohm block point at each fitted amplitude, so the
-interpolation between amplitudes and the fitted input admittance are the candidates.
+At -10 dBm into 1 Mohm the clamp carries more current than the load at tt and ff (3.1 and 6.9 uA
+against 2.5 and 2.3 uA), so the 50 kohm point is the one that holds V0 and R0. Before the block
+runs carried the rail's 10 pF, the model read 5 to 7 % low at 50 kohm (4.95, 7.15 and 4.91 % at
+tt, ss and ff) and 0.3 to 3 % low at 1 Mohm; that capacitor was the cause (design failures,
+below).
 
-The third agreement point, -20 dBm into 1 Mohm, is not in CI. The front end is near its turn-on
-there and its rail settles over more than 40 us, which at about 30 CPU-seconds a simulated
-microsecond does not fit the CI time. `make model-m20dbm` runs it for 40 us from a 0.05 V preset
-(the modellow bench, the three corners side by side, 880 CPU-seconds for the tt and ff runs, with
-a 900 s limit on one ngspice run at that time):
+### Record of attempts: model_err_m20dbm (model within 10 % at -20 dBm into 1 Mohm)
 
-| corner | transistors at 40 us (V) | slope at the end (mV/us) | model (V) |
-|---|---|---|---|
-| tt | 0.0403 | -0.05, still falling | 0.0199 |
-| ss | no result, the run passed 900 s | | 0.0000 |
-| ff | 0.2077 | +0.28, still rising | 0.0722 |
+The third agreement point, -20 dBm into 1 Mohm, is a project row (model_err_m20dbm, at most 10 %,
+the same bar as the 50 kohm point). The front end is near its turn-on there: the rail carries tens
+of nanoamps, and the rail and the pump settle over tens of microseconds, at about 30 CPU-seconds a
+simulated microsecond. The `modellow` bench therefore fits the amplitudes 0.3 to 0.4 V and runs the
+whole front end (extracted multiplier and clamp) for 3.5 us from its recorded settled state (the
+rail and the seven pump nodes), read by the rule of the charge bench, so a stale state gives no
+figure. `make model-presets` (the `modelrecord` bench) records those states: it settles the slow
+block runs, then runs the front end for 12 us from the nearest block state, extrapolates its state
+and checks it with the 3.5 us run, up to five times.
 
-Neither run settles by the charge bench's rule, so no error figure is given, but the model reads
-about half the transistors' rail at tt and a third at ff. Its lowest fitted amplitudes (0.3 V at
-every corner, 0.4 V at ss) are below turn-on, where it takes V0 as zero, while the transistors
-still deliver tens of nanoamps. The limit on one run is now 1800 s for this target. The point stays
-on signoff/pending.
+The transistors' settled rail, from two independent runs at each corner: scratch runs of the
+front end for 80 us from a preset rail (0.0397, 0.02 and 0.213 V, pump nodes in equal steps, the
+rail's mean over each 5 us), and the recorded check runs of `make model-presets`:
+
+| corner | 80 us run, last 5 us (V) | its last 25 us | rfin amplitude (V) | recorded check run (V) |
+|---|---|---|---|---|
+| tt | 0.03926 | falling 0.02 mV in 25 us | 0.3345 | 0.03929 |
+| ss | 0.00464 | still falling, 0.41 mV in 25 us | 0.3410 | 0.00407 |
+| ff | 0.21065 | falling 0.01 mV in 25 us | 0.3223 | 0.21067 |
+
+Attempts, each at the three corners:
+
+| attempt | change | tt | ss | ff |
+|---|---|---|---|---|
+| before the row | amplitudes 0.3 and 0.4 V with runs of 0.7 to 3 us, 0.3 V below turn-on; the front end 40 us from 0.05 V (`make model-m20dbm` at that time) | model 0.0199 V against 0.0403 V still falling | model 0 V, the front end's run passed 900 s | model 0.0722 V against 0.2077 V still rising |
+| 1 | amplitudes 0.3, 0.325, 0.35 and 0.4 V, 10 Mohm as the second load, settled slow runs, R0 on a log scale | not finished (the recording was stopped for attempt 2) | not finished | model 0.1430 V against 0.2108 V, 32.2 % |
+| 2 | the block runs' rail carries the specification's 10 pF (design failures, below) | model 0.03682 V against 0.03929 V, 6.29 % | no figure: the fit stopped as ill-conditioned at 0.35 V (5.58 nA into 1 Mohm, 4.48 nA into 10 Mohm) | model 0.20291 V against 0.21067 V, 3.69 % |
+| 3 | the second point near turn-on holds the rail through 100 kohm at 0.2 V above the 1 Mohm point's rail, and the fit asks that V0/R0 rise with the amplitude | model 0.03675 V against 0.03929 V, 6.45 % | model 0.00370 V against 0.00407 V, 9.09 % | model 0.20286 V against 0.21067 V, 3.71 % |
+
+The third attempt meets the row at every corner, in the recording runs of `make model-presets`; the
+sign-off run of 26d205d gives 6.43, 8.85 and 3.71 % at tt, ss and ff. The margin at ss is small: there the rail carries 4 nA and the
+pump's current triples every 25 mV of amplitude, so 2 mV (0.6 %) in the solved amplitude moves the
+rail by about 9 %. At ss the recording passed signoff's 30-minute limit on one bench; its eight
+block runs were then settled side by side by scratch runs of the same procedure (the model's
+slow_block_run from equal steps, up to twelve runs), and the `modelrecord` bench, given 150 minutes,
+started from them. The front end at ss took three extrapolations (0.00419, 0.00402 and 0.00407 V
+at the end of its check runs).
 
 ### The model's own figures
 
-The `modelfit` bench in the same run (62 to 82 CPU-seconds of ngspice at each corner), and `make
-model` on the same revision with the same figures:
+The `modelfit` bench (amplitudes 0.4 V up) in the sign-off run of 26d205d (73 to 85 CPU-seconds of
+ngspice at each corner), with the same figures from `make model` (all amplitudes) on the same
+circuits:
 
 | corner | rail at -10 dBm, 1 Mohm (V) | rfin (V) | V0 (V) | R0 (kohm) | sensitivity for 1.8 V (dBm) | diode-drop sigma (mV) |
 |---|---|---|---|---|---|---|
-| tt | 2.5335 | 0.897 | 0.7117 | 12.62 | -12.32 | 0.62 |
-| ss | 2.6780 | 0.966 | 0.7129 | 11.65 | -12.10 | 0.59 |
-| ff | 2.3000 | 0.808 | 0.7154 | 14.12 | -12.89 | 0.67 |
+| tt | 2.5321 | 0.867 | 0.6910 | 9.44 | -12.78 | 0.62 |
+| ss | 2.7589 | 0.941 | 0.7376 | 9.06 | -13.14 | 0.59 |
+| ff | 2.3085 | 0.777 | 0.7027 | 11.80 | -13.00 | 0.67 |
+
+Before the block runs carried the rail's 10 pF the same figures were 2.5335, 2.6780 and 2.3000 V
+and -12.32, -12.10 and -12.89 dBm.
 
 ### Sweep
 
-`make sweep`, the model from -20 to +10 dBm, the rail into 1 Mohm and the efficiency into 50 kohm:
+`make sweep` (the `modelsweep` fits made for it at each corner, then `python3 -m alfrec.sweep`), the
+model from -20 to +10 dBm, the rail into 1 Mohm and the efficiency into 50 kohm:
 
 | input (dBm) | rail tt (V) | pce tt (%) | rail ss (V) | pce ss (%) | rail ff (V) | pce ff (%) |
 |---|---|---|---|---|---|---|
-| -20 | 0.020 | 0.00 | 0.000 | 0.00 | 0.072 | 0.01 |
-| -18 | 0.088 | 0.01 | 0.078 | 0.02 | 0.276 | 0.25 |
-| -16 | 0.380 | 0.11 | 0.414 | 0.34 | 0.734 | 2.22 |
-| -14 | 1.057 | 2.70 | 0.989 | 1.22 | 1.357 | 5.31 |
-| -12 | 1.955 | 6.13 | 1.845 | 4.10 | 2.097 | 8.95 |
-| -10 | 2.533 | 10.59 | 2.678 | 8.16 | 2.300 | 13.37 |
-| -8 | 2.624 | 15.28 | 2.845 | 13.25 | 2.373 | 17.95 |
-| -5 | 2.693 | 22.17 | 2.907 | 20.30 | 2.445 | 24.32 |
-| -4 | 2.708 | 24.87 | 2.924 | 21.79 | 2.466 | 24.64 |
-| 0 | 2.766 | 14.42 | 2.982 | 16.71 | 2.529 | 12.04 |
-| +5 | 2.840 | 4.98 | 3.052 | 5.77 | 2.611 | 4.20 |
-| +10 | 2.917 | 1.68 | 3.120 | 1.92 | 2.702 | 1.44 |
+| -20 | 0.037 | 0.00 | 0.004 | 0.00 | 0.203 | 0.06 |
+| -18 | 0.233 | 0.05 | 0.080 | 0.00 | 0.490 | 0.38 |
+| -16 | 0.612 | 0.78 | 0.570 | 0.28 | 0.826 | 1.73 |
+| -14 | 1.217 | 3.80 | 1.357 | 2.00 | 1.340 | 5.10 |
+| -12 | 2.061 | 7.81 | 2.213 | 5.13 | 2.136 | 10.36 |
+| -10 | 2.532 | 11.76 | 2.759 | 9.36 | 2.309 | 14.54 |
+| -8 | 2.630 | 15.67 | 2.855 | 13.64 | 2.380 | 18.73 |
+| -5 | 2.699 | 23.40 | 2.917 | 21.08 | 2.448 | 25.21 |
+| -4 | 2.717 | 25.71 | 2.932 | 23.88 | 2.467 | 24.85 |
+| 0 | 2.771 | 14.54 | 2.986 | 16.85 | 2.535 | 12.15 |
+| +5 | 2.839 | 4.98 | 3.051 | 5.76 | 2.610 | 4.20 |
+| +10 | 2.918 | 1.68 | 3.121 | 1.93 | 2.699 | 1.44 |
 
-Against the extracted core the model reads 0.2 to 3 % low at -10 dBm into 1 Mohm, 7 to 17 % low at
--14 dBm (1.057, 0.989 and 1.357 V against 1.267, 1.059 and 1.566 V at tt, ss and ff, charge
-bench), and against the settled rail of the +10 dBm charge (2.923, 3.127 and
-2.709 V at the end of the overdrive runs), that is 0.2 to 0.3 % low. Into 50 kohm at tt it gives 10.59 % at -10 dBm and
-15.28 % at -8 dBm, against 11.73 and 16.40 % from the pce bench. The -5 dBm transistor points
-(2.699, 2.920 and 2.449 V, from the clamp's harvester steps above) lie within 0.5 % of the model.
-Efficiency peaks near -4 dBm, where the rail into 50 kohm reaches the clamp's onset.
+Against the extracted core: into 50 kohm at tt the model gives 11.76 % at -10 dBm and 15.67 % at -8
+dBm, against 11.73 and 16.40 % from the pce bench. At -14 dBm into 1 Mohm it reads 1.217, 1.357
+and 1.340 V against 1.267, 1.058 and 1.565 V from the charge bench at tt, ss and ff: 4 % low, 28 %
+high and 14 % low. The charge bench's -14 dBm rail at ss still climbed 0.23 mV/us at the end of its
+36 us, inside its end-window test, which does not account for 0.3 V. That gap is not explained. At
++10 dBm the model is within 0.4 % of the settled rail of the overdrive runs (2.923, 3.127 and 2.709
+V), and at -5 dBm within 0.4 % of the clamp's harvester steps above (2.699, 2.920 and 2.449 V).
+Efficiency peaks near -4 to -3 dBm, where the rail into 50 kohm reaches the clamp's onset.
 
 ### Power-good yield at low input
 
@@ -473,15 +516,15 @@ pg_dip_m10dbm, stays above the falling one.
 
 | input (dBm) | model rail (V) | parts whose pg asserts and stays asserted (%) |
 |---|---|---|
-| -16 to -13 | 0.414 to 1.414 | 0 |
-| -12.75 | 1.514 | 12.50 |
-| -12.5 | 1.626 | 99.36 |
-| -12.25 to -10 | 1.733 to 2.678 | 100 |
+| -16 to -14 | 0.570 to 1.357 | 0 |
+| -13.75 | 1.497 | 4.52 |
+| -13.5 | 1.657 | 99.97 |
+| -13.25 to -10 | 1.762 to 2.759 | 100 |
 
 The rail's own spread from the diodes is about 1 mV, against 31 mV in the threshold, so the yield
-edge is the threshold's spread on the slope of the rail (about 0.43 V/dB there). Because the
-model reads 7 % low at -14 dBm against the transistors at ss, the edge is likely about 0.2 dB
-lower in input than given.
+edge is the threshold's spread on the slope of the rail (about 0.6 V/dB there). Because the model
+reads 28 % above the charge bench at -14 dBm at ss, the edge is likely higher in input than given;
+the datasheet plans on -12 dBm.
 
 ### Threshold noise
 
@@ -498,38 +541,45 @@ held at 1.5 V, the comparator's input at its balance, integrated from 1 Hz to 1 
 
 The patch tests/faults/lmatch_cmim_oversized.patch sizes the lmatch cmim at a 14 um side, four
 times its capacitance. The match detunes and the model takes the larger cmim from its own block
-run. `signoff sim signoff/alfrec.toml modelfit --corner tt` on a patched copy gave an amplitude at
-rfin of 0.498 V at -10 dBm, V0 0.142 V and R0 104 kohm there (0.712 V and 12.6 kohm without the
-fault), a rail of 0.395 V and a sensitivity of -6.5 dBm, so model_rail_m10dbm and
-model_sensitivity fail. In the sign-off run of 850f37b the fault was caught with the model's rail
-at 0.147 to 1.173 V. A first attempt at this fault left the rfin bridge to the fourth coupling
+run. `signoff sim signoff/alfrec.toml modelfit --corner tt` on a patched copy (with the rail's 10 pF
+in the block runs) gave an amplitude at rfin of 0.485 V at -10 dBm, a rail of 0.521 V and a
+sensitivity of -6.7 dBm, so model_rail_m10dbm and model_sensitivity fail. That amplitude lies below
+0.55 V, which is why the figures' fit keeps 0.4 V. In the sign-off run of 26d205d the fault was caught
+with the model's rail at 0.091 to 1.072 V (0.091 V at ss). A first attempt at this fault left the rfin bridge to the fourth coupling
 cmim out of the drawn multiplier. LVS then failed, so `make extract` wrote no netlist and no row
 could run, which is no catch.
 
 ## CPU time of the RF benches
 
 One thread a run, eight runs sharing the 8 cores, so each time below is the wall time of one run
-beside seven others, from the whole sign-off run of `make test` on a clean clone of each revision:
-a95e3ba (spec group 2006 s, CI 35 minutes), f84a64c (1454 s, 25.4 minutes) and 850f37b, which
-adds the model's two benches and its planted fault (1261 s, 23.4 minutes).
+beside seven others, from the whole sign-off run of `make test` on a clean clone of a95e3ba (spec
+group 2006 s, CI 35 minutes) and of 26d205d (spec group 1483 s, CI 27.3 minutes), which adds the
+model's three benches and its planted fault. The runs of the revisions in between, which shortened
+the charge and overstep runs in two steps, were made on commits that are not in the history, and
+are left out.
 
-| bench | runs | simulated | a95e3ba, each (s) | f84a64c, each (s) | 850f37b, each (s) | 850f37b, all runs (s) |
-|---|---|---|---|---|---|---|
-| charge, -10 dBm | 3 | 45, then 30 us | 1256 to 1329 | 744 to 771 | 678 to 713 | 2073 |
-| charge, -14 dBm | 3 | 45, 40, then 36 us | 1111 to 1132 | 1003 to 1067 | 790 to 853 | 2470 |
-| overstep | 3 | 26, then 20 us | 716 to 721 | 543 to 599 | 486 to 510 | 1486 |
-| overdrive | 3 | 15 us | 508 to 536 | 432 to 474 | 376 to 411 | 1176 |
-| model (fit and two front-end runs) | 3 | | | | 167 to 195 | 539 |
-| dropout | 3 | 23 us | 143 to 194 | 157 to 223 | 146 to 193 | 494 |
-| pce | 2 | 8 us | 205 to 231 | 200 to 214 | 182 to 191 | 373 |
-| decay | 3 | 14 us | 81 to 109 | 105 to 136 | 83 to 100 | 267 |
-| modelfit | 3 | | | | 66 to 89 | 237 |
-| pgthresh | 43 | 5 ms ramp | 36 to 51 | 3 to 6 | 3 to 6 | 154 |
-| refstart, clampstab, clampleak, iq | 79 | | | 0 to 6 | 0 to 7 | 161 |
+| bench | runs | simulated | a95e3ba, each (s) | 26d205d, each (s) | 26d205d, all runs (s) |
+|---|---|---|---|---|---|
+| charge, -10 dBm | 3 | 45, now 30 us | 1256 to 1329 | 751 to 795 | 2310 |
+| charge, -14 dBm | 3 | 45, now 36 us | 1111 to 1132 | 897 to 935 | 2734 |
+| overstep | 3 | 26, now 20 us | 716 to 721 | 524 to 555 | 1605 |
+| overdrive | 3 | 15 us | 508 to 536 | 434 to 476 | 1347 |
+| modellow (fit near turn-on and one front-end run) | 3 | 3.5 us of the front end | | 195 to 409 | 830 |
+| model (fit and two front-end runs) | 3 | 3.5 and 2.5 us of the front end | | 203 to 223 | 636 |
+| dropout | 3 | 23 us | 143 to 194 | 142 to 193 | 502 |
+| pce | 2 | 8 us | 205 to 231 | 187 to 208 | 395 |
+| decay | 3 | 14 us | 81 to 109 | 96 to 110 | 303 |
+| modelfit | 3 | | | 78 to 91 | 257 |
+| pgthresh | 43 | 5 ms ramp | 36 to 51 | 3 to 6 | 165 |
+| refstart, clampstab, clampleak, iq | 79 | | | 0 to 7 | 178 |
 
-The planted faults took 89 s after the rows, most of it the modelfit bench at three corners under
+The planted faults took 88 s after the rows, most of it the modelfit bench at three corners under
 the oversized L-match cmim. The model bench's agreement runs are the reason its fault is aimed at
-the modelfit bench: a fault reruns its row's bench at every corner after every other run.
+the modelfit bench: a fault reruns its row's bench at every corner after every other run. Sign-off
+starts the benches in the order of their rows, the locked rows first, and model_err_m20dbm leads the
+project's rows, so the modellow runs start beside the longest ones. As the last row, in the
+clean-clone run of 01bc528 (29.8 minutes, which failed on a block run's drift test at tt, design
+failures below), they started 18 minutes in and ended the spec group at 1594 s.
 
 The 14,000 s of runs of a95e3ba could not fit 30 minutes on 8 cores with room for the model bench,
 so the runs were cut where their waveforms showed nothing left to read:
@@ -537,7 +587,7 @@ so the runs were cut where their waveforms showed nothing left to read:
 - charge: at -10 dBm the ten-cycle rail moves by under 0.2 mV after 25 us at every corner (2.7593
   V at 25 us, 2.7595 V at 45 us, ss), so the -10 dBm runs end at 30 us. At -14 dBm the rail still
   climbs 0.7 mV/us at 30 us at ss, which the end-window test rejects, and 0.23 mV/us at 36 us,
-  inside it, so those runs end at 36 us (40 us in f84a64c). rail_m14dbm reads 1.0579 V at ss
+  inside it, so those runs end at 36 us (after a step at 40 us). rail_m14dbm reads 1.0579 V at ss
   (1.0586 V at 40 us, 1.0589 V at 45 us).
 - overstep: after the step at 12 us the rail is flat by 17 us at every corner, so the run ends at
   20 us, with the same 3.1529 V at ss.
@@ -545,10 +595,10 @@ so the runs were cut where their waveforms showed nothing left to read:
   steps through the pg edges (design failures, below). The 40 samples at ss give 1.483 to 1.630 V
   and at least 153.3 mV, against 1.483 to 1.633 V and 153.0 mV with 50 ns steps.
 
-From a95e3ba to f84a64c the settling time at ss moved from 10.031 to 10.029 us, because the
-settled value is now the mean of 28 to 30 us, and pg_hyst at ff from 145.53 to 145.49 mV. Every
-other row's figure of the two runs is the same to the last printed digit. From f84a64c to 850f37b
-only rail_m14dbm moved, with the shorter -14 dBm runs.
+With the shorter runs the settling time at ss moved from 10.031 to 10.029 us, because the settled
+value is now the mean of 28 to 30 us, and pg_hyst at ff from 145.53 to 145.49 mV; rail_m14dbm
+moved with the shorter -14 dBm runs. In the comparison made when the runs were shortened, every
+other row's figure stayed the same to the last printed digit.
 
 ## Design failures
 
@@ -560,6 +610,13 @@ Each entry gives what was seen, its cause and the fix.
 | model | Block runs of the multiplier from nodes preset in equal steps still moved by 1 to 30 % between the halves of their last 0.4 us. | The pump's slowest internal mode lasts microseconds at a few microamps, and equal steps are not its loaded state. | Each run is repeated from each node's mean extrapolated to its geometric limit, until the halves agree. |
 | model | At 2.2 V amplitude the rail held through 10 kohm rose to 6.3 V. | Hundreds of microamps across the holding resistor. | 300 ohm above 1.4 V amplitude. |
 | model | The fit stopped as ill-conditioned at 0.3 V amplitude (tt, ss) and 0.4 V (ss). | Below turn-on the two loads carry under a nanoamp to a few nanoamps. | Such an amplitude counts as no output, with V0 zero. |
+| model | Near turn-on the block runs into a held 0 V read 0.5 nA at 0.3 V and 2.5 nA at 0.35 V (tt), and 0.3 V counted as below turn-on, while the front end delivered 39 nA at 0.334 V. | The runs lasted 0.7 to 3 us, and there the pump's slowest mode lasts 5 to over 100 us: a 20 us run at 0.35 V into a held 0 V climbed from 2.3 to 38 nA and was still rising. | Runs judged over 1 us windows with their drift carried over 30 us, from recorded settled states, and reruns from the fixed point of minimal polynomial extrapolation. |
+| model | Extrapolating each node alone to its geometric limit, or all of them from 1 us means, jumped between runs (0.35 V into 10 Mohm at tt: 15.7, 12.7 and 14.3 nA, no end after eight runs). | Several modes of similar length, and the first microseconds after a preset. | Minimal polynomial extrapolation of the whole state from 2 us means, over 16 us runs. |
+| model | At ss a 0.35 V run into 1 Mohm counted as below turn-on (0.3 nA), where the front end delivered 4.6 nA at 0.341 V. | Its first 8 us from equal steps had not yet charged the pump nodes. | An amplitude counts as below turn-on only after an extrapolated rerun or from a recorded state. |
+| model | With the rail's 10 pF and 10 Mohm as the second load near turn-on, the fit at ss stopped as ill-conditioned at 0.35 V: 5.58 nA into 1 Mohm and 4.48 nA into 10 Mohm. The 10 Mohm runs at ss also took up to eight 16 us runs each. | The pump there is a current source whose output resistance is far above 10 Mohm, and 10 Mohm with 10 pF is a 100 us mode. | The second point holds the rail at 0.3 V through 100 kohm. |
+| model | With the rail held at 0.3 V through 100 kohm as the second point near turn-on, the fit stopped at tt (V0 fell from 0.093 to 0.083 V between 0.3 and 0.35 V) and at ff (0.35 V: 311.5 nA into 1 Mohm at 0.3115 V against 287.9 nA at 0.3288 V). | At ff the 1 Mohm rail reaches the held level, and chords through different rails need not give a rising V0. | The second point holds the rail 0.2 V above the 1 Mohm point's rail, and the fit asks that the short-circuit current V0/R0 rise with the amplitude. |
+| model | In the clean-clone CI run of 01bc528 the modellow bench stopped at tt: the 0.35 V run held through 100 kohm read 9.1963 and 9.2083 nA in its last two 1 us windows, four runs in a row. | Its 1 us means of the rail scatter by about 1 uV, which through 100 kohm and carried over 30 us is 0.3 nA, more than the test allowed (0.34 nA in all). | The test allows for a 2 uV scatter of the rail's mean through the run's resistor. |
+| model | At ff the model read 0.143 V at -20 dBm into 1 Mohm against 0.211 V from the front end; a block run at the front end's 0.3223 V from the front end's state fell to 0.16 V within 1 us. At -10 dBm into 50 kohm it read 5 to 7 % low at every corner. | The block runs had no capacitor on the rail. The last diode's capacitance carried the swing of a4 onto the rail, and that diode saw less of the drive. | The block runs carry the specification's 10 pF on the rail, the next stage. The same run then held 0.2125 to 0.2154 V, and the 50 kohm error fell to 0.16 to 0.86 %. |
 | reference | A run stopped with "timestep too small" at mismatch sample 6, rail near 0.72 V. | A sharp regenerative start-up event when the kick engaged. | The start-up was redesigned. No stop in 120 pgthresh and 60 refstart samples since. |
 | reference | The reference did not start within a 10 us rail ramp. | The kick node could not follow the rail through the leaker's large gate capacitance. | A separate fast-start node, coupled to the rail by a small cmim. |
 | reference | vref read 6 to 8 % high while the rail ramped. | A leaker gate on a bias node injected the rail's slope through its gate-to-well capacitance, and the PMOS gate node's capacitance to vss drew extra current. | The leaker gate goes to vss, and a 3.5 um cmim from the rail to the top of R1 cancels the slope current to about 1 %. |
