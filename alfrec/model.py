@@ -71,6 +71,8 @@ BLOCK_FLOOR = 0.5e-9
 MIN_CURRENT_SPLIT = 0.2
 DEAD_CURRENT = 1e-9
 PUMP_NODES = ("a1", "a2", "a3", "a4", "b1", "b2", "b3")
+STATE_NODES = ("rail", *PUMP_NODES)
+MULTIPLIER_COLUMNS = ["v(rail)"] + [f"v(xmult.{node})" for node in PUMP_NODES]
 
 # Near turn-on the pump's slowest internal mode lasts 5 to over 100 us (3 pF pump capacitors
 # through diodes that carry nanoamps), so these block runs start from the settled nodes of a
@@ -334,14 +336,13 @@ def block_point(path, hold, ohms):
 
 def extrapolated_nodes(path):
     """Each pump node's final mean, extrapolated from three equal windows at the run's end."""
-    columns = ["v(rail)"] + [f"v(xmult.{node})" for node in PUMP_NODES]
-    wave = waveform.read(path, columns)
+    wave = waveform.read(path, MULTIPLIER_COLUMNS)
     stop = float(wave.time[-1])
     span = WINDOW_CYCLES / FREQUENCY
     if stop - 3 * span < wave.time[0]:
         raise MeasurementError(f"{path}: shorter than three windows of {WINDOW_CYCLES} cycles")
     nodes = {}
-    for column, name in zip(columns, ["rail", *PUMP_NODES]):
+    for column, name in zip(MULTIPLIER_COLUMNS, STATE_NODES):
         means = [waveform.window_mean(wave.time, wave[column], stop - (3 - k) * span,
                                       stop - (2 - k) * span) for k in range(3)]
         nodes[name] = aitken(*means)
@@ -380,16 +381,25 @@ def pairs(means, count=SLOW_SNAPSHOTS):
     return joined[-count:]
 
 
+def node_state(values):
+    """The rail and pump nodes as a preset, from values in STATE_NODES order."""
+    return dict(zip(STATE_NODES, (float(value) for value in values)))
+
+
 def window_means(path, columns, span, lead):
-    """Means of each column over whole windows of span from lead to the run's end."""
+    """Means of each column over whole windows of span from lead to the run's end, one row a
+    window."""
     wave = waveform.read(path, columns)
     stop = float(wave.time[-1])
     count = int((stop - lead) / span + 1e-6)
     if count < 2:
         raise MeasurementError(f"{path}: shorter than two windows of {span * 1e6:g} us after {lead * 1e6:g} us")
-    starts = stop - span * np.arange(count, 0, -1)
-    return wave, np.array([[waveform.window_mean(wave.time, wave[column], start, start + span)
-                            for column in columns] for start in starts])
+    edges = stop - span * np.arange(count, -1, -1)
+    means = []
+    for column in columns:
+        running = waveform.integral(wave.time, wave[column])
+        means.append(np.diff(waveform.integral_at(wave.time, wave[column], running, edges)) / span)
+    return wave, np.array(means).T
 
 
 _PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -496,7 +506,7 @@ def equal_steps(level):
 
 def multiplier_run(simulator, run_name, amplitude, hold, ohms, nodes, stop, start):
     """One multiplier block run from preset nodes; its data file and its measured point."""
-    values = {key.upper(): f"{nodes[key]:.6f}" for key in ["rail", *PUMP_NODES]}
+    values = {key.upper(): f"{nodes[key]:.6f}" for key in STATE_NODES}
     deck = simulator.deck("multiplier.sp", run_name, {
         "AMPLITUDE": amplitude, "HOLD": hold, "OHMS": f"{ohms:g}", "STOP": f"{stop:.4e}",
         "START": f"{start:.6e}", "DATA": run_name + ".dat", **values})
@@ -548,17 +558,16 @@ def slow_block_run(simulator, name, amplitude, hold, ohms, rail, preset=None, tr
     nodes = preset or equal_steps(rail)
     stop = SLOW_CHECK if preset else SLOW_FIRST
     span = SLOW_WINDOW_CYCLES / FREQUENCY
-    columns = ["v(rail)"] + [f"v(xmult.{node})" for node in PUMP_NODES]
     for attempt in range(1, tries + 1):
         run_name = f"{name}_{attempt}"
         path, point = multiplier_run(simulator, run_name, amplitude, hold, ohms, nodes, stop,
                                      SLOW_LEAD - 2e-9)
 
         # judge the drift of the rail current between the last two windows
-        _, means = window_means(path, columns, span, SLOW_LEAD)
+        _, means = window_means(path, MULTIPLIER_COLUMNS, span, SLOW_LEAD)
         currents = (means[:, 0] - hold) / ohms
         drift = abs(currents[-1] - currents[-2]) * SLOW_HORIZON / span
-        point["state"] = dict(zip(["rail", *PUMP_NODES], (float(value) for value in means[-1])))
+        point["state"] = node_state(means[-1])
         dead = max(abs(currents[-1]), abs(currents[-2])) < DEAD_CURRENT / 2 and (preset or attempt > 1)
         allowed = BLOCK_DRIFT * abs(currents[-1]) + SLOW_FLOOR + SLOW_SCATTER / ohms * SLOW_HORIZON / span
         if dead or drift <= allowed:
@@ -566,7 +575,7 @@ def slow_block_run(simulator, name, amplitude, hold, ohms, rail, preset=None, tr
         progress(f"{run_name}: the last two windows carry {currents[-2] * 1e9:.4f} and "
                  f"{currents[-1] * 1e9:.4f} nA, rerun from the extrapolated nodes")
         if len(means) >= 6:
-            nodes = dict(zip(["rail", *PUMP_NODES], (float(value) for value in extrapolated_state(pairs(means)))))
+            nodes = node_state(extrapolated_state(pairs(means)))
         else:
             nodes = point["state"]
         stop = SLOW_FIRST
@@ -731,7 +740,7 @@ def frontend_rail(path):
 
 
 def frontend_deck(simulator, name, point, nodes, stop):
-    values = {key.upper(): f"{nodes[key]:.6f}" for key in ["rail", *PUMP_NODES]}
+    values = {key.upper(): f"{nodes[key]:.6f}" for key in STATE_NODES}
     deck = simulator.deck("frontend.sp", name, {
         "VSOURCE": f"{source_amplitude(point['pin_dbm']):.6f}", "RLOAD": f"{point['rload']:g}",
         "CLOAD": point["cload"], "STOP": f"{stop:.3e}", "DATA": name + ".dat", **values})
@@ -770,15 +779,14 @@ def frontend_low(simulator, fit, presets, record=False, points=LOW_POINTS):
     recorded = {}
     for point in points:
         name = f"frontend_{point['label']}"
+        nodes = presets.get("frontend", {}).get(point["label"])
         if not record:
-            nodes = presets.get("frontend", {}).get(point["label"])
             if not nodes:
                 raise MeasurementError(f"no recorded state for {name} at corner {fit.corner} "
                                        "(make model-presets)")
             compare(fit, point, frontend_rail(frontend_deck(simulator, name, point, nodes, point["stop"])))
             continue
 
-        nodes = presets.get("frontend", {}).get(point["label"])
         checked = bool(nodes)
         nodes = nodes or low_start(fit, point)
         for attempt in range(1, point["record_tries"] + 1):
@@ -786,8 +794,7 @@ def frontend_low(simulator, fit, presets, record=False, points=LOW_POINTS):
             if attempt > 1 or not checked:
                 path = frontend_deck(simulator, f"{name}_long_{attempt}", point, nodes, point["record_stop"])
                 _, means = window_means(path, columns, span, SLOW_LEAD)
-                nodes = dict(zip(["rail", *PUMP_NODES],
-                                 (float(value) for value in extrapolated_state(pairs(means)))))
+                nodes = node_state(extrapolated_state(pairs(means)))
                 progress(f"{name}_long_{attempt}: rail {means[-1][0]:.5f} V at the end, extrapolated "
                          f"{nodes['rail']:.5f} V")
             try:
