@@ -112,6 +112,7 @@ plots:
 # Draw the multiplier and the clamp into build/gds
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	$(PYTHON_EXE) layout/rules.py build/gds
 
 # Extract the drawn core, then add the n-well junctions that Magic's rules leave out
 extract: layout

@@ -32,11 +32,6 @@ CUTS = {
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUT_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
 
-# Placement constants from the kit's rules
-WIDE_SPACE = {"Metal1": 0.22, "Metal2": 0.24, "Metal3": 0.24, "Metal4": 0.24, "Metal5": 0.24}
-VERY_WIDE_SPACE = 0.6        # Metal1 to Metal5, width and run above 10 um
-LATCHUP_REACH = 20.0         # LU.b, N+ outside a well to a substrate tie
-
 
 def um(value):
     return int(round(value * 1000))
@@ -175,6 +170,18 @@ def ptap(canvas, x0, y0, x1, y1):
     canvas.rect("Metal1", x0 + 0.08, y0 + 0.08, x1 - 0.08, y1 - 0.08)
 
 
+def tie_ring(canvas, x0, y0, x1, y1):
+    """Substrate ties 1 um wide around a box, on one Metal1 ring."""
+    # Keep the strips' actives 0.5 um apart, because overlapping PCells draw broken ties
+    ptap(canvas, x0, y0, x1, y0 + 1.0)
+    ptap(canvas, x0, y1 - 1.0, x1, y1)
+    ptap(canvas, x0, y0 + 1.5, x0 + 1.0, y1 - 1.5)
+    ptap(canvas, x1 - 1.0, y0 + 1.5, x1, y1 - 1.5)
+    for side in ([x0, y0, x1, y0 + 1.0], [x0, y1 - 1.0, x1, y1],
+                 [x0, y0, x0 + 1.0, y1], [x1 - 1.0, y0, x1, y1]):
+        canvas.rect("Metal1", side[0] + 0.08, side[1] + 0.08, side[2] - 0.08, side[3] - 0.08)
+
+
 # ---------------------------------------------------------------------------------------------
 # Multiplier
 
@@ -267,13 +274,7 @@ def multiplier(layout):
 
     # Substrate ring around the first stage, a1 swings below vss at +10 dBm
     x0, y0, x1, y1 = RING
-    ptap(canvas, x0, y0, x1, y0 + 1.0)
-    ptap(canvas, x0, y1 - 1.0, x1, y1)
-    ptap(canvas, x0, y0 + 1.5, x0 + 1.0, y1 - 1.5)
-    ptap(canvas, x1 - 1.0, y0 + 1.5, x1, y1 - 1.5)
-    for ring in ([x0, y0, x1, y0 + 1.0], [x0, y1 - 1.0, x1, y1],
-                 [x0, y0, x0 + 1.0, y1], [x1 - 1.0, y0, x1, y1]):
-        canvas.rect("Metal1", ring[0] + 0.08, ring[1] + 0.08, ring[2] - 0.08, ring[3] - 0.08)
+    tie_ring(canvas, *RING)
 
     # b0 is vss: the first diode's source reaches the ring's left side
     link_y = (ROW_Y + FINGER + 0.25, ROW_Y + FINGER + 0.65)
@@ -326,9 +327,16 @@ CLAMP_SHUNT = [
     ("M3", "nmos", {"w": 500, "l": 0.6, "ng": 10}, ["rail", "gate", "vss", "vss"]),
 ]
 
+# The shunt sinks the rail's current, up to about 1 mA at +10 dBm. Its rail and vss risers,
+# bars and via landings are sized for twice that at the kit's DC ratings (2 mA/um on Metal2 to
+# Metal5, 0.4 mA a via).
+RAIL_CURRENT = {"M3"}
+
 RISER = 0.6                  # Metal3 riser width
-RISER_WIDE = 2.0             # risers of the shunt's rail and vss
-RISER_PITCH = 1.6
+RISER_WIDE = 2.0             # rail and vss risers of a device in RAIL_CURRENT
+RISER_SPACE = 1.3
+RISER_PITCH = 1.6            # resistor stagger
+BAR_WIDE = 0.8               # added to the drain and source bars of a device in RAIL_CURRENT
 TRACK = 1.0                  # Metal4 net track width
 TRACK_PITCH = 2.4
 DEVICE_GAP = 6.0             # between device slots, keeps wells and NBL apart
@@ -349,9 +357,9 @@ def block(layout, name, table, ports):
     x = 0.0
     resistors = []
     row_top = 0.0
-    for _, kind, size, pins in table:
+    for device_name, kind, size, pins in table:
         if kind in ("rhigh", "rppd"):
-            resistors.append((name, kind, size, pins))
+            resistors.append((device_name, kind, size, pins))
             continue
         if kind == "cmim":
             side_w, side_l = size["w"], size["l"]
@@ -369,42 +377,47 @@ def block(layout, name, table, ports):
 
         device = mos(canvas, kind, size["w"], size["l"], size["ng"], x + 2.0, 3.0)
         active = device["active"]
-        width = RISER_WIDE if size["w"] >= 1000 else RISER
-        span_right = max(active[2] + 1.0, active[0] + 3 * RISER_PITCH + 2.0)
+        heavy = device_name in RAIL_CURRENT
+        widths = {"g": RISER, "d": RISER_WIDE if heavy else RISER, "s": RISER_WIDE if heavy else RISER}
+        slots = {}
+        left = active[0] - 0.4
+        for key in ("g", "d", "s"):
+            slots[key] = left
+            left += widths[key] + RISER_SPACE
+        span_right = max(active[2] + 1.0, left + 1.5)
         bars = {"d": device["d"], "g": device["g"], "s": device["s"]}
         for key in bars:
             bars[key][2] = max(bars[key][2], span_right)
             bars[key][0] = min(bars[key][0], active[0] - 0.6)
+        lands = {key: list(bar) for key, bar in bars.items()}
+
+        # Widen the drain bar downwards clear of the gate riser, and the source bar upwards
+        if heavy:
+            lands["d"][1] -= BAR_WIDE
+            canvas.rect("Metal2", slots["d"], lands["d"][1], bars["d"][2], bars["d"][3])
+            lands["s"][3] += BAR_WIDE
+            canvas.rect("Metal2", *lands["s"])
         canvas.rect("Metal2", *bars["d"])
         canvas.rect("Metal2", *bars["s"])
         canvas.rect("Metal1", *bars["g"])
-        slots = {"g": bars["g"][0] + 0.2, "d": bars["g"][0] + 0.2 + RISER_PITCH + width / 2,
-                 "s": bars["g"][0] + 0.2 + 2 * (RISER_PITCH + width / 2)}
         for key, index in (("d", 0), ("g", 1), ("s", 2)):
-            left = slots[key]
-            bar = bars[key]
+            land = [slots[key], lands[key][1], slots[key] + widths[key], lands[key][3]]
             layer = "Metal1" if key == "g" else "Metal2"
-            canvas.stack(layer, "Metal3", left, bar[1], left + width, bar[3])
-            terminals.append((pins[index], [left, bar[1], left + width, bar[3]], width))
+            canvas.stack(layer, "Metal3", *land)
+            terminals.append((pins[index], land, widths[key]))
         if kind == "pmos":
             tap = ntap_under(canvas, device, 3.0 - 4.3)
             canvas.rect("Metal1", *tap)
-            left = slots["s"] + width + RISER_PITCH
-            canvas.rect("Metal1", tap[0], tap[1], max(tap[2], left + width), tap[3])
-            canvas.stack("Metal1", "Metal3", left, tap[1], left + width, tap[3])
-            terminals.append((pins[3], [left, tap[1], left + width, tap[3]], width))
-        row_top = max(row_top, device["s"][3])
+            canvas.rect("Metal1", tap[0], tap[1], max(tap[2], left + RISER), tap[3])
+            canvas.stack("Metal1", "Metal3", left, tap[1], left + RISER, tap[3])
+            terminals.append((pins[3], [left, tap[1], left + RISER, tap[3]], RISER))
+        row_top = max(row_top, lands["s"][3])
         x = max(span_right, active[2] + 1.0) + DEVICE_GAP
 
     row_right = x
 
-    # Check the wide-line spacing of risers and tracks, and the reach of the ties
-    assert RISER_PITCH - RISER_WIDE / 2 - RISER / 2 >= WIDE_SPACE["Metal3"]
-    assert TRACK_PITCH - TRACK >= VERY_WIDE_SPACE
-    assert 3.0 - 1.3 - (-5.0) <= LATCHUP_REACH
-
-    # Substrate ties below the row for LU.b, tied to vss at the left
-    ptap(canvas, -2.0, -6.0, row_right, -5.0)
+    # Substrate ties around the row for LU.b, tied to vss at the lower left
+    tie_ring(canvas, -2.0, -6.0, row_right, row_top + 2.0)
     canvas.stack("Metal1", "Metal3", -2.0 + 0.08, -5.92, -2.0 + 0.08 + RISER, -5.08)
     terminals.append(("vss", [-1.92, -5.92, -1.92 + RISER, -5.08], RISER))
 
@@ -416,7 +429,7 @@ def block(layout, name, table, ports):
     tracks_top = base + len(nets) * TRACK_PITCH
 
     # Resistors lie flat above the tracks, ends staggered so their risers stay apart
-    for index, (name, kind, size, pins) in enumerate(resistors):
+    for index, (_, kind, size, pins) in enumerate(resistors):
         ry = tracks_top + 4.0 + index * RES_PITCH
         rx = 2.0 + index * 2 * RISER_PITCH
         canvas.pcell(kind, {"w": f"{size['w']}u", "l": f"{size['l']}u", "b": "0"}, rx, ry, rotate=3)
