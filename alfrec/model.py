@@ -83,6 +83,7 @@ MULTIPLIER_COLUMNS = ["v(rail)"] + [f"v(xmult.{node})" for node in PUMP_NODES]
 # after an extrapolation. A run that drifts is rerun for 16 us from the fixed point that minimal
 # polynomial extrapolation finds in its last seven 2 us means.
 SLOW_BELOW = 0.5
+SLOW_OHMS = 1e6
 SLOW_WINDOW_CYCLES = 915
 SLOW_LEAD = 1e-6
 SLOW_CHECK = 3e-6
@@ -94,11 +95,25 @@ SLOW_SCATTER = 2e-6
 SLOW_SNAPSHOTS = 7
 PRESETS = os.path.join(DECKS, "presets.json")
 
+
+def slow_point(amplitude, ohms):
+    """A block point judged as a slow run: near turn-on, or into 1 Mohm, where the rail's 10 pF
+    with the pump makes a mode of 4 to 6 us, so a 0.7 us run reads back its preset rail and still
+    passes the halves test."""
+    return amplitude < SLOW_BELOW or ohms >= SLOW_OHMS
+
 # Rail loads and mismatch
 SWEEP_STOP = 3.6
 SWEEP_STEP = 0.01
 MISMATCH_DIODES = 40
 MISMATCH_CURRENT = 10e-6
+
+# Regulated output: the logic's loads, the window of a regulated vout, and the level that tells
+# the regulator on in a sweep
+LOGIC_LOADS = ((1e-6, "1"), (5e-6, "5"))
+VOUT_MIN = 1.122
+VOUT_MAX = 1.278
+VOUT_ENABLED = 0.6
 
 # Figures of the model
 TARGET_RAIL = 1.8
@@ -115,6 +130,12 @@ FRONTEND_POINTS = (
     {"figure": "err_50k_pct", "label": "50k", "pin_dbm": -10.0, "rload": 50e3, "cload": "10p",
      "stop": 2.5e-6, "preset": {"tt": 0.76595, "ss": 0.688, "ff": 0.860}},
 )
+
+# -10 dBm into 1 Mohm with the regulator beside the front end and the logic drawing 5 uA from vout
+# beside its 100 pF, from the settled rail of a longer run of the same point (regload bench)
+REGLOAD_POINT = {"figure": "err_pct", "label": "regload", "pin_dbm": -10.0, "rload": 1e6, "cload": "10p",
+                 "iload": 5e-6, "cout": "100p", "stop": 3.5e-6,
+                 "preset": {"tt": 2.2, "ss": 2.4, "ff": 2.0}}
 
 # The -20 dBm point, near turn-on, where the rail settles over tens of microseconds: the run
 # starts from the recorded settled rail and pump nodes (PRESETS) and lasts 3.5 us; recording
@@ -197,6 +218,7 @@ class Fit:
     quiescent_current: list
     vt_sigma: float
     points: list = field(default_factory=list)
+    regulated: list = field(default_factory=list)
 
     def save(self, path):
         with open(path, "w", encoding="ascii") as stream:
@@ -237,18 +259,19 @@ class Fit:
         return float(np.interp(rail, self.sweep_rail, self.clamp_current)
                      + np.interp(rail, self.sweep_rail, self.quiescent_current))
 
-    def rail_at(self, amplitude, rload, v0_shift=0.0):
+    def rail_at(self, amplitude, rload, v0_shift=0.0, other=None):
+        other = other or self.other_current
         rail = settled_rail(self.at("v0", amplitude) + v0_shift, self.at("r0", amplitude), rload,
-                            self.other_current, ceiling=self.sweep_rail[-1])
-        return rail, rail / rload + self.other_current(rail)
+                            other, ceiling=self.sweep_rail[-1])
+        return rail, rail / rload + other(rail)
 
-    def solve(self, pin_dbm, rload, v0_shift=0.0):
+    def solve(self, pin_dbm, rload, v0_shift=0.0, other=None):
         """Amplitude at rfin, settled rail and rail current for an input and a load."""
         vsource = source_amplitude(pin_dbm)
         fixed = 1j * OMEGA * (PAD_FARAD + self.cmim_farad)
 
         def mismatch(amplitude):
-            _, current = self.rail_at(amplitude, rload, v0_shift)
+            _, current = self.rail_at(amplitude, rload, v0_shift, other)
             return rfin_amplitude(vsource, fixed + self.admittance(amplitude, current)) - amplitude
 
         low, high = self.amplitudes[0], self.amplitudes[-1]
@@ -256,8 +279,68 @@ class Fit:
             raise MeasurementError(
                 f"{pin_dbm:g} dBm into {rload:g} ohm puts rfin outside the fitted {low} to {high} V")
         amplitude = brentq(mismatch, low, high, xtol=1e-6)
-        rail, current = self.rail_at(amplitude, rload, v0_shift)
+        rail, current = self.rail_at(amplitude, rload, v0_shift, other)
         return amplitude, rail, current
+
+    def logic(self, iload):
+        """The swept rail currents and vout of the regulator with the logic's load iload."""
+        for entry in self.regulated:
+            if math.isclose(entry["iload"], iload, rel_tol=1e-6):
+                return entry
+        raise MeasurementError(f"no regulator sweep with {iload * 1e6:g} uA on vout")
+
+    def enable_levels(self, iload):
+        """Rail at which the regulator turns on going up and off coming down, with iload."""
+        entry = self.logic(iload)
+        up = np.flatnonzero(np.asarray(entry["vout_up"]) > VOUT_ENABLED)
+        down = np.flatnonzero(np.asarray(entry["vout_down"]) > VOUT_ENABLED)
+        if not len(up) or not len(down):
+            raise MeasurementError(f"the regulator never turns on in the {iload * 1e6:g} uA sweep")
+        return entry["rail_up"][up[0]], entry["rail_down"][down[-1]]
+
+    def regulated_solve(self, pin_dbm, rload, iload):
+        """Rail and vout with the regulator on and iload on vout, or None where the rail never
+        reaches the regulator's on level or cannot hold vout in its window under the load."""
+        entry = self.logic(iload)
+        turn_on, _ = self.enable_levels(iload)
+
+        # Reach the on level with the regulator still off
+        if self.solve(pin_dbm, rload)[1] < turn_on:
+            return None
+
+        # Settle with the regulator on, on the sweep that came down from the top
+        rail_down = np.asarray(entry["rail_down"])[::-1]
+        current_down = np.asarray(entry["current_down"])[::-1]
+        vout_down = np.asarray(entry["vout_down"])[::-1]
+
+        def drawn(rail):
+            return float(np.interp(rail, self.sweep_rail, self.clamp_current)
+                         + np.interp(rail, rail_down, current_down))
+
+        rail = self.solve(pin_dbm, rload, other=drawn)[1]
+        vout = float(np.interp(rail, rail_down, vout_down))
+        if not VOUT_MIN <= vout <= VOUT_MAX:
+            return None
+        return rail, vout
+
+    def regulated_sensitivity(self, iload, rload=TARGET_LOAD):
+        """Lowest input in dBm that holds vout in its window with iload on it."""
+        low, high = SEARCH_DBM
+        low = self.lowest_input(rload, low, high)
+        if self.regulated_solve(high, rload, iload) is None:
+            raise MeasurementError(f"vout is not regulated with {iload * 1e6:g} uA up to {high:.2f} dBm")
+        if self.regulated_solve(low, rload, iload) is not None:
+            raise MeasurementError(f"vout is regulated with {iload * 1e6:g} uA at {low:.2f} dBm, the "
+                                   "lowest fitted input")
+        for _ in range(40):
+            middle = (low + high) / 2
+            if self.regulated_solve(middle, rload, iload) is None:
+                low = middle
+            else:
+                high = middle
+            if high - low < 1e-3:
+                break
+        return high
 
     def sensitivity(self, rail=TARGET_RAIL, rload=TARGET_LOAD):
         """Lowest input in dBm that holds the rail at a level into a load."""
@@ -452,7 +535,7 @@ class Simulator:
         values = {"HEADER": header or self.header, "NETLIST": self.netlist, "ROOT": ROOT, **values}
         for key, value in values.items():
             text = text.replace(f"@{key}@", str(value))
-        left = re.findall(r"@[A-Z]+@", text)
+        left = re.findall(r"@[A-Z][A-Z0-9]*@", text)
         if left:
             raise MeasurementError(f"{template}: no value for {', '.join(sorted(set(left)))}")
         path = os.path.join(self.folder, name + ".sp")
@@ -594,7 +677,7 @@ def block_runs(simulator, amplitudes, presets=None, record=False):
             name = f"multiplier_{index}_{suffix}"
             if hold == ABOVE:
                 hold = rail = pair[0]["rail"] + LOW_STEP
-            if amplitude < SLOW_BELOW:
+            if slow_point(amplitude, ohms):
                 preset = presets.get("block", {}).get(preset_key(amplitude, ohms))
                 point = slow_block_run(simulator, name, amplitude, hold, ohms, rail, preset,
                                        tries=2 * SLOW_TRIES if record else SLOW_TRIES)
@@ -611,9 +694,11 @@ def block_runs(simulator, amplitudes, presets=None, record=False):
 
 
 def load_runs(simulator):
-    """Clamp and quiescent currents against the rail, and the lmatch capacitance."""
+    """Clamp and quiescent currents against the rail, the regulator's up and down its enable
+    window, and the lmatch capacitance."""
     deck = simulator.deck("loads.sp", "loads", {"STOP": SWEEP_STOP, "STEP": SWEEP_STEP,
-                                                 "CLAMPDATA": "clamp.dat", "QUIETDATA": "quiet.dat"})
+                                                 "CLAMPDATA": "clamp.dat", "QUIETDATA": "quiet.dat",
+                                                 "REGDATA": "regulator.dat"})
     text = simulator.run(deck)
     cmim = read_printed(text, ["cmim_ff"], deck)["cmim_ff"] * 1e-15
     clamp_sweep = waveform.read(os.path.join(simulator.folder, "clamp.dat"), ["v(crail)", "i(vclamp)"],
@@ -629,7 +714,40 @@ def load_runs(simulator):
         raise MeasurementError(f"{deck}: the sweep has {len(rail)} points to {rail[-1]:.4f} V")
     if not 10e-15 < cmim < 1e-12:
         raise MeasurementError(f"{deck}: lmatch capacitance {cmim * 1e15:.4g} fF")
-    return cmim, rail, -clamp, -quiet
+    up, down = regulator_ramps(os.path.join(simulator.folder, "regulator.dat"), rail)
+
+    # with the regulator, each logic load is added where vout is up
+    quiet = -quiet
+    regulated = []
+    for iload, _ in LOGIC_LOADS:
+        entry = {"iload": iload}
+        for way, (current, vout) in (("up", up), ("down", down)):
+            drawn = quiet + current + iload * (vout > VOUT_ENABLED)
+            order = slice(None) if way == "up" else slice(None, None, -1)
+            entry[f"rail_{way}"] = [float(value) for value in rail[order]]
+            entry[f"current_{way}"] = [float(value) for value in drawn[order]]
+            entry[f"vout_{way}"] = [float(value) for value in vout[order]]
+        regulated.append(entry)
+    return cmim, rail, -clamp, quiet, regulated
+
+
+def regulator_ramps(path, rail):
+    """The regulator's current and vout on the rising and the falling ramp, at the sweep's rails."""
+    wave = waveform.read(path, ["v(rrail)", "i(vregsense)", "v(rvout)"])
+    ramp = wave["v(rrail)"]
+    top = int(np.argmax(ramp))
+    branches = []
+    for part in (slice(0, top + 1), slice(top, None)):
+        level = ramp[part]
+        order = np.argsort(level, kind="stable")
+        level = level[order]
+        if level[0] > rail[0] + 1e-3 or level[-1] < rail[-1] - 1e-3:
+            raise MeasurementError(f"{path}: the ramp covers {level[0]:.3f} to {level[-1]:.3f} V, "
+                                   f"not the swept {rail[0]:.3f} to {rail[-1]:.3f} V")
+        current = np.interp(rail, level, wave["i(vregsense)"][part][order])
+        vout = np.interp(rail, level, wave["v(rvout)"][part][order])
+        branches.append((current, vout))
+    return branches
 
 
 def mismatch_run(simulator):
@@ -654,7 +772,7 @@ def mismatch_run(simulator):
 
 def fit_corner(simulator, corner, amplitudes=AMPLITUDES, presets=None, record=False):
     """Fit V0, R0, the input admittance and the rail's other loads at the run's corner."""
-    cmim, rail, clamp, quiet = load_runs(simulator)
+    cmim, rail, clamp, quiet, regulated = load_runs(simulator)
     progress(f"lmatch {cmim * 1e15:.2f} fF, other loads {(clamp[200] + quiet[200]) * 1e9:.1f} nA at {rail[200]:.2f} V")
     sigma, drop = mismatch_run(simulator)
     progress(f"diode drop {drop:.4f} V at {MISMATCH_CURRENT * 1e6:g} uA, sigma {sigma * 1e3:.3f} mV")
@@ -702,7 +820,7 @@ def fit_corner(simulator, corner, amplitudes=AMPLITUDES, presets=None, record=Fa
                sweep_rail=[float(value) for value in rail],
                clamp_current=[float(value) for value in clamp],
                quiescent_current=[float(value) for value in quiet],
-               vt_sigma=sigma, points=points, **rows)
+               vt_sigma=sigma, points=points, regulated=regulated, **rows)
 
 
 def model_figures(fit):
@@ -719,6 +837,12 @@ def model_figures(fit):
     figure("vt_sigma_mv", fit.vt_sigma * 1e3)
     figure("rail_sigma_mv", (high - low) / 2 * 1e3)
     figure("sens_dbm", fit.sensitivity())
+
+    # regulated output
+    for iload, key in LOGIC_LOADS:
+        turn_on, turn_off = fit.enable_levels(iload)
+        progress(f"regulator with {iload * 1e6:g} uA: on at {turn_on:.3f} V, off at {turn_off:.3f} V")
+        figure(f"sens_reg_{key}ua_dbm", fit.regulated_sensitivity(iload))
     return rail
 
 
@@ -739,11 +863,29 @@ def frontend_rail(path):
     return mean
 
 
+def frontend_vout(path):
+    """Settled vout of a front-end run, by the same rule as the rail."""
+    wave = waveform.read(path, ["v(vout)"])
+    span = CYCLES / FREQUENCY
+    time, vout = waveform.moving_average(wave.time, wave["v(vout)"], span)
+    mean, slope, drifting = waveform.moving_end(time, vout, TAIL, BAND, HORIZON)
+    progress(f"{os.path.basename(path)}: vout, last {TAIL * 1e6:g} us mean {mean:.5f} V")
+    if drifting:
+        raise MeasurementError(f"{path}: vout still moves at {slope * 1e-3:.3f} mV/us")
+    return mean
+
+
 def frontend_deck(simulator, name, point, nodes, stop):
     values = {key.upper(): f"{nodes[key]:.6f}" for key in STATE_NODES}
+    regulator, vout = "", ""
+    if point.get("iload"):
+        regulator = (f"Xreg rail 0 xfe.vref xfe.vbn vout regulator\nIlogic vout 0 {point['iload']:g}\n"
+                     f"Clogic vout 0 {point['cout']}")
+        vout = " v(vout)"
     deck = simulator.deck("frontend.sp", name, {
         "VSOURCE": f"{source_amplitude(point['pin_dbm']):.6f}", "RLOAD": f"{point['rload']:g}",
-        "CLOAD": point["cload"], "STOP": f"{stop:.3e}", "DATA": name + ".dat", **values})
+        "CLOAD": point["cload"], "STOP": f"{stop:.3e}", "DATA": name + ".dat", "REGULATOR": regulator,
+        "VOUT": vout, **values})
     simulator.run(deck)
     return os.path.join(simulator.folder, name + ".dat")
 
@@ -762,6 +904,23 @@ def frontend_runs(simulator, fit, corner, points=FRONTEND_POINTS):
         name = f"frontend_{point['label']}"
         path = frontend_deck(simulator, name, point, equal_steps(point["preset"][corner]), point["stop"])
         compare(fit, point, frontend_rail(path))
+
+
+def regload_run(simulator, fit, corner, point=REGLOAD_POINT):
+    """The whole front end with the logic's load against the model's regulated rail."""
+    if corner not in point["preset"]:
+        raise MeasurementError(f"no preset rail for corner {corner}")
+    path = frontend_deck(simulator, "frontend_regload", point, equal_steps(point["preset"][corner]),
+                         point["stop"])
+    measured, vout = frontend_rail(path), frontend_vout(path)
+    figure("vrail_fe", measured)
+    figure("vout", vout)
+    solved = fit.regulated_solve(point["pin_dbm"], point["rload"], point["iload"])
+    if solved is None:
+        raise MeasurementError(f"the model holds no regulated vout at {point['pin_dbm']:g} dBm with "
+                               f"{point['iload'] * 1e6:g} uA")
+    figure("vrail_model", solved[0])
+    figure(point["figure"], 100 * abs(solved[0] - measured) / measured)
 
 
 def low_start(fit, point):
@@ -811,30 +970,37 @@ def frontend_low(simulator, fit, presets, record=False, points=LOW_POINTS):
     return recorded
 
 
-def record_presets(path, fit, frontend):
+def record_presets(path, fit, frontend=None):
     """Write the settled states of the slow block runs and of the front end at the corner."""
     block = {}
     for entry in fit.points:
-        if entry["amplitude"] < SLOW_BELOW:
-            for (hold, ohms, _), part in zip(BLOCK_POINTS[entry["amplitude"]], ("first", "second")):
+        for (hold, ohms, _), part in zip(BLOCK_POINTS[entry["amplitude"]], ("first", "second")):
+            if slow_point(entry["amplitude"], ohms):
                 block[preset_key(entry["amplitude"], ohms)] = entry[part]["state"]
+    frontend = frontend or {}
     with open(path, "w", encoding="ascii") as stream:
         json.dump({"corner": fit.corner, "block": block, "frontend": frontend}, stream, indent=1)
 
 
 def merge_presets(paths, out):
-    """Gather each corner's recorded states into the presets file that the benches read."""
+    """Merge each corner's recorded states into the presets file that the benches read; a state
+    not recorded again is kept."""
     corners = {}
+    if os.path.isfile(out):
+        with open(out, "r", encoding="ascii") as stream:
+            corners = json.load(stream)["corners"]
     for path in paths:
         try:
             with open(path, "r", encoding="ascii") as stream:
                 states = json.load(stream)
-            corners[states["corner"]] = {"block": states["block"], "frontend": states["frontend"]}
+            kept = corners.setdefault(states["corner"], {"block": {}, "frontend": {}})
+            kept["block"].update(states["block"])
+            kept["frontend"].update(states["frontend"])
         except (OSError, ValueError, KeyError) as error:
             raise MeasurementError(f"{path}: no recorded states ({error})") from None
     with open(out, "w", encoding="ascii") as stream:
-        json.dump({"generator": "written by `make model-presets` (python3 -m alfrec.model --low "
-                                "--record at each corner, then --merge); do not edit",
+        json.dump({"generator": "written by `make model-presets` (python3 -m alfrec.model --sweep "
+                                "--record and --low --record at each corner, then --merge); do not edit",
                    "corners": corners}, stream, indent=1, sort_keys=True)
         stream.write("\n")
     progress(f"wrote {out} with {', '.join(sorted(corners))}")
@@ -858,18 +1024,21 @@ def main(argv=None):
                         help="fit around the agreement points and compare with the whole front end there")
     parser.add_argument("--low", action="store_true",
                         help="fit near turn-on and compare with the whole front end at -20 dBm into 1 Mohm")
+    parser.add_argument("--regload", action="store_true",
+                        help="fit around -10 dBm and compare with the whole front end with 5 uA on vout")
     parser.add_argument("--sweep", action="store_true",
                         help="fit every amplitude, near turn-on too, for the sweep and the yield")
     parser.add_argument("--record", action="store_true",
-                        help="with --low, settle the slow runs and the front end and write their states")
+                        help="with --sweep, settle every slow block run and write its state; with --low, "
+                             "also the front end near turn-on")
     parser.add_argument("--merge", nargs="+", metavar="STATES",
                         help="gather the corners' recorded states into the presets file and stop")
     args = parser.parse_args(argv)
     if args.merge:
         merge_presets(args.merge, PRESETS)
         return 0
-    if args.record and not args.low:
-        parser.error("--record goes with --low")
+    if args.record and not (args.low or args.sweep):
+        parser.error("--record goes with --low or --sweep")
 
     # collect the run's setting
     folder = environment_path("SIGNOFF_DIR")
@@ -879,7 +1048,7 @@ def main(argv=None):
     started = time.time()
 
     # fit, then print the model's own figures or compare it with the transistors
-    if args.frontend:
+    if args.frontend or args.regload:
         amplitudes = AGREEMENT_AMPLITUDES
     elif args.low:
         amplitudes = LOW_AMPLITUDES
@@ -891,11 +1060,15 @@ def main(argv=None):
     fit.save(os.path.join(folder, "fit.json"))
     if args.frontend:
         frontend_runs(simulator, fit, corner)
+    elif args.regload:
+        regload_run(simulator, fit, corner)
     elif args.low:
         recorded = frontend_low(simulator, fit, presets, args.record)
         if args.record:
             record_presets(os.path.join(folder, "presets.json"), fit, recorded)
     else:
+        if args.record:
+            record_presets(os.path.join(folder, "presets.json"), fit)
         model_figures(fit)
     progress(f"{simulator.cpu:.1f} CPU-s of ngspice, {time.time() - started:.1f} s")
     return 0

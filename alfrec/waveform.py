@@ -58,7 +58,7 @@ def _is_number(text):
     return True
 
 
-def read(name, columns=(), min_rows=10, scale="time"):
+def read(name, columns=(), min_rows=10, scale="time", falling=False):
     path = locate(name)
     if not os.path.isfile(path):
         raise MeasurementError(f"{path}: no such file")
@@ -112,10 +112,10 @@ def read(name, columns=(), min_rows=10, scale="time"):
         raise MeasurementError(f"{path}: cut short, {data.shape[0]} rows, fewer than {min_rows}")
 
     # check the time axis, or the swept source of a DC sweep
-    steps = np.diff(data[:, 0])
+    steps = np.diff(data[:, 0]) * (-1 if falling else 1)
     if np.any(steps <= 0):
         row = int(np.argmax(steps <= 0))
-        raise MeasurementError(f"{path}: {scale} does not increase at line {row + 3}")
+        raise MeasurementError(f"{path}: {scale} does not {'fall' if falling else 'increase'} at line {row + 3}")
 
     return Waveform(path, names, data)
 

@@ -17,8 +17,9 @@ Rload rail 0 1meg
 Cload rail 0 10p
 Cpg pg 0 20f
 
-* trapezoidal steps without the charge bench's 34 ps limit: the figures are the rail's fall and
-* pg, not the pump's settled level
+* trapezoidal steps of 34 ps, as in the charge bench
+* Without the limit ngspice takes tstep (137 ps) as its largest step, and the pump loses charge
+* every cycle: at ss the rail settled at 2.643 V after the cut against 2.760 V from zero.
 .options reltol=1e-3 method=trap
 
 .control
@@ -27,7 +28,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(rail) v(pg) v(xfe.xclamp.gate)
-tran 137p 30u
+tran 137p 30u 0 34p
 rusage totcputime
 * highest rail before the step, lowest rail and pg after it, and the end in two halves
 meas tran vrail_before avg v(rail) from=7u to=8u

@@ -58,8 +58,8 @@ Plan review
      - serious
      - pg counts as asserted only with the rail at 0.9 V or more. An early assertion counts at
        0.9 V, which fails pg_rise, and a missing release leaves no hysteresis figure.
-     - tests/test_pgthresh.py and tests/test_charge.py (pg at 0.6 times the rail from 0 V). The
-       charge run with the comparator output cut is a planted fault of later work.
+     - tests/test_pgthresh.py and tests/test_charge.py (pg at 0.6 times the rail from 0 V), and the
+       planted fault comparator_output_cut, which the pg_rise row catches.
    * - R6
      - Model agreement at -10 dBm into 1 Mohm, where the clamp hides errors in V0 and R0.
      - moderate
@@ -82,7 +82,8 @@ Plan review
      - A plain L-C break at the shunt gate puts the gate load on one side only.
      - moderate
      - A two-injection probe at the gate, with a step in iclamp as a cross-check.
-     - Later work (clampstab).
+     - The clampstab bench at every corner (row clamp_stability, at least 100 deg at 10 uA to
+       1 mA) and its step rows (clamp_step_overshoot).
    * - R9
      - The multiplier presents about 11 kohm at 1 Mohm, not the 2 kohm of the efficiency point,
        which takes 2.7 dB from the sensitivity margin.
@@ -157,10 +158,11 @@ run of its own.
      - The clamp's gate relaxed over 30 to 100 us, so the rail figures were read before it settled.
      - serious
      - A 500 um shunt with a stronger stack, and no rail figure from a run whose end still moves
-       (alfrec.charge and alfrec.stress). The turn-on overshoot at ss (3.396 V, clamp_p10dbm) is
-       still open.
+       (alfrec.charge and alfrec.stress). The turn-on overshoot at ss (3.396 V on the first drawn
+       clamp) was mended in the drawn cell's net tracks, and clamp_p10dbm is met (3.140 V at ss).
      - overdrive (15 us) and overstep at every corner; tests/test_charge.py and
-       tests/test_stress.py. The -5 dBm settling is to be recorded in the crossings run.
+       tests/test_stress.py. The -5 dBm charge settles within 3 us at every corner (design notes,
+       The clamp through a harvester's steps).
    * - C3
      - The rail dipped 80 to 212 mV as pg asserted on a charged rail.
      - moderate
@@ -177,10 +179,108 @@ run of its own.
      - The error budget was missing.
      - moderate
      - The power split at tt into 50 kohm, schematic and extracted, and the fourth recorded attempt
-       at pce_m10dbm on the extracted core (11.96 % at best). The split at ss into 1 Mohm is open.
+       at pce_m10dbm on the extracted core (11.96 % at best), and the split at ss into 1 Mohm.
      - ``make power-split``; the design notes, sections Error budget and Record of attempts.
    * - C6
      - `make test` needed packages that only CI installed.
      - low
      - `make demo` and `make test` install requirements.txt first.
      - The Makefile's setup target.
+
+Review of the regulated output
+------------------------------
+
+The plan of the 1.2 V regulator was reviewed before design work against the specification, the
+plan, the locked limits and the figures of the landed front end, by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A 3 uA soft start with the logic drawing 5 uA leaves vout at 0 V, and 130 pF takes 48 us to
+       reach 1.11 V even with the logic idle.
+     - serious
+     - The logic holds itself in reset until vout is in regulation, and the soft start is
+       specified on 130 pF with the logic in reset.
+     - The regstatic bench's soft start on 100 pF beside the regulator's own capacitance, row
+       reg_soft_start (REGSOFT).
+   * - V2
+     - Enabled on pg, whose hysteresis is 150 mV, a 5 uA load at -12 dBm pulls the rail from 1.49 V
+       to 1.16 V, pg releases and the cycle repeats.
+     - serious
+     - The regulator has an enable window of its own on the rail, above pg's release.
+     - The regcycle bench from the -12 dBm and -10 dBm Thevenin sources with 5 uA, rows
+       reg_cycle_pg and reg_cycle_count.
+   * - V3
+     - At ff the soft start's 3 uA still flows when the RF stops, the rail falls at 0.37 V/us and pg
+       releases near 1.14 V.
+     - serious
+     - The regulator's off level stays at least 150 mV above pg's falling threshold, so pg
+       releases on an unloaded rail.
+     - The decay and dropout benches with the regulator in the front end, and the regramp bench's
+       rows reg_off_margin and reg_off_margin_mc.
+   * - V4
+     - A 5 uA charge run at three corners and 15 to 20 more devices in every RF run would add more
+       than 5 minutes to a CI run of 27 minutes.
+     - moderate
+     - The soft start, the enable window and the cycling run on regulator benches fed from a held
+       rail or a Thevenin source; the 5 uA case at -10 dBm runs from a settled rail; one ss charge
+       with a first-cut regulator was timed before sizing.
+     - The design notes' CPU table.
+   * - V5
+     - At ff vref is 4.5 % low, and a 4.5 uA step answered in 2 us on 130 pF droops 69 mV, below the
+       logic's 1.08 V.
+     - serious
+     - Static vout within 1.122 to 1.278 V over the corners and 40 mismatch samples at ss, and a
+       droop of at most 40 mV.
+     - The regstatic bench (reg_vout_static, reg_vout_mc) and the regstep bench (reg_droop,
+       reg_overshoot).
+
+Review of the landed front end
+------------------------------
+
+The landed front end, with its drawn and extracted core, model and datasheet, was reviewed on its
+netlists, layout and waveforms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - 76 % of the shunt's N+ outside wells (384 of 505 um2) lay more than 20 um from its only
+       substrate tie, up to about 58 um, and the kit's DRC passed it, because its LU.b rule flags
+       only N+ shapes that do not touch the ties grown by 20 um.
+     - serious
+     - The shunt is ringed with substrate ties, and layout/rules.py measures LU.b and the wide-line
+       spacing on the drawn shapes of every cell. A row of the open items, under the project's own
+       key, records what the kit's LU.b accepts.
+     - ``make layout`` (so CI) runs layout/rules.py on every drawn cell; tests/test_rules.py feeds it
+       planted violations of both rules and a clean layout.
+   * - L2
+     - At +10 dBm a1 falls to -1.01 V every cycle at ss, and the datasheet gave only a turn-on peak
+       of the well current. The extracted wells were fixed capacitors.
+     - moderate
+     - Open. The kit's ddnwpsub diode in place of the fixed well capacitance was tried and is
+       refused by the sign-off's netlist reader, and ngspice stalls on it, so the extracted wells
+       stay fixed capacitors and the item is held by a pending row. The datasheet gives the settled
+       well and PNP currents and the power lost to the substrate at +10 and -10 dBm, as estimates.
+     - extract:well_diode on the open items, and the datasheet's Estimates.
+   * - L3
+     - The design review called clamp_p10dbm open and clampstab later work, the datasheet gave
+       0.57 uA to the reference, divider and comparator, and the shunt's rail and vss risers were
+       0.6 um.
+     - moderate
+     - The text is corrected, the datasheet gives each block's idle current from a run, and the
+       shunt's risers are widened.
+     - The datasheet's Quiescent current; ``make layout``.

@@ -242,3 +242,100 @@ def test_r0_interpolates_on_a_log_scale():
     fit = flat_fit(0.7, 12e3)
     fit.r0 = [1e6, 10e3, 10e3]
     assert fit.at("r0", 0.4) == pytest.approx(100e3, rel=1e-9)
+
+
+def logic_sweeps(iload, turn_on=2.05, turn_off=1.7, quiescent=0.1e-6):
+    """A regulator that turns on at turn_on going up, off at turn_off coming down, and then
+    passes iload at 1.2 V."""
+    rail = np.linspace(0, model.SWEEP_STOP, 361)
+    up_on, down_on = rail >= turn_on, rail >= turn_off
+    entry = {"iload": iload, "rail_up": list(rail), "rail_down": list(rail[::-1])}
+    entry["vout_up"] = list(np.where(up_on, 1.2, 0.0))
+    entry["current_up"] = list(quiescent + np.where(up_on, iload, 0.0))
+    entry["vout_down"] = list(np.where(down_on, 1.2, 0.0)[::-1])
+    entry["current_down"] = list((quiescent + np.where(down_on, iload, 0.0))[::-1])
+    return entry
+
+
+def regulated_fit(v0, r0, **levels):
+    fit = flat_fit(v0, r0)
+    fit.regulated = [logic_sweeps(1e-6, **levels), logic_sweeps(5e-6, **levels)]
+    return fit
+
+
+def test_enable_levels_follow_the_sweeps():
+    print("on at 2.05 V going up, off at 1.7 V coming down, and the other way round in size")
+    fit = regulated_fit(0.7, 12e3)
+    assert fit.enable_levels(5e-6) == pytest.approx((2.05, 1.7), abs=0.006)
+    fit = regulated_fit(0.7, 12e3, turn_on=1.9, turn_off=1.8)
+    assert fit.enable_levels(1e-6) == pytest.approx((1.9, 1.8), abs=0.006)
+
+
+def test_regulated_rail_carries_the_load():
+    print("flat fit, 0.7 V and 12 kohm: the unloaded rail passes 2.05 V, the 5 uA rail stays above 1.7 V")
+    fit = regulated_fit(0.7, 12e3)
+    rail, vout = fit.regulated_solve(-10, 1e6, 5e-6)
+    expected = (0.7 - 12e3 * 5.1e-6) / (12e3 / 1e6 + 1 / model.STAGES)
+    assert rail == pytest.approx(expected, abs=1e-4)
+    assert vout == pytest.approx(1.2)
+
+
+def test_regulated_rail_needs_the_on_level():
+    print("unloaded rail 2.0 V, below a 2.05 V on level")
+    v0 = 2.0 * (12e3 / 1e6 + 1 / model.STAGES) + 12e3 * 0.1e-6
+    fit = regulated_fit(v0, 12e3)
+    assert fit.solve(-10, 1e6)[1] < 2.05
+    assert fit.regulated_solve(-10, 1e6, 1e-6) is None
+    assert regulated_fit(v0, 12e3, turn_on=1.95).regulated_solve(-10, 1e6, 1e-6) is not None
+
+
+def test_regulated_rail_below_the_off_level_is_not_regulated():
+    print("0.8 V and 60 kohm: 5 uA pulls the rail to 1.59 V, below 1.7 V, 1 uA leaves it at 2.37 V")
+    fit = regulated_fit(0.8, 60e3)
+    assert fit.regulated_solve(-10, 1e6, 5e-6) is None
+    assert fit.regulated_solve(-10, 1e6, 1e-6) is not None
+
+
+def test_regulated_sensitivity_grows_with_the_load():
+    print("V0 rising with the amplitude: 5 uA needs more input than 1 uA")
+    fit = regulated_fit(0.7, 40e3)
+    fit.amplitudes, fit.v0 = [0.01, 1.0, 3.0], [0.0, 0.5, 0.9]
+    light, heavy = fit.regulated_sensitivity(1e-6), fit.regulated_sensitivity(5e-6)
+    assert heavy > light
+    for iload, pin in ((1e-6, light), (5e-6, heavy)):
+        assert fit.regulated_solve(pin, 1e6, iload) is not None
+        assert fit.regulated_solve(pin - 0.01, 1e6, iload) is None
+
+
+def test_missing_logic_sweep_fails():
+    fit = regulated_fit(0.7, 12e3)
+    with pytest.raises(MeasurementError, match="no regulator sweep"):
+        fit.regulated_solve(-10, 1e6, 2e-6)
+
+
+def test_regulator_ramps_split_the_hysteresis(tmp_path):
+    print("a ramp to 3.6 V and back: on at 2.05 V going up, off at 1.7 V coming down")
+    time = np.linspace(0, 10.2e-3, 5101)
+    ramp = np.interp(time, [0, 5e-3, 5.1e-3, 10.1e-3, 10.2e-3], [0, 3.6, 3.6, 0, 0])
+    rising = time <= 5.05e-3
+    on = np.where(rising, ramp >= 2.05, ramp >= 1.7)
+    current = np.where(on, 100e-9, 5e-9) + 1e-9 * ramp
+    vout = np.where(on, 1.2, 0.0)
+    path = write_wrdata(tmp_path / "regulator.dat", time,
+                        {"v(rrail)": ramp, "i(vregsense)": current, "v(rvout)": vout})
+    rail = np.linspace(0, model.SWEEP_STOP, 361)
+    (up_current, up_vout), (down_current, down_vout) = model.regulator_ramps(path, rail)
+    at = {level: int(round(level / 0.01)) for level in (1.8, 2.0, 2.1)}
+    assert up_vout[at[1.8]] == 0 and up_vout[at[2.0]] == 0 and up_vout[at[2.1]] == 1.2
+    assert down_vout[at[1.8]] == 1.2 and down_vout[at[2.0]] == 1.2
+    assert up_current[at[2.0]] == pytest.approx(7e-9, rel=0.01)
+    assert down_current[at[2.0]] == pytest.approx(102e-9, rel=0.01)
+
+
+def test_regulator_ramp_short_of_the_sweep_fails(tmp_path):
+    time = np.linspace(0, 10.2e-3, 5101)
+    ramp = np.interp(time, [0, 5e-3, 5.1e-3, 10.1e-3, 10.2e-3], [0, 3.0, 3.0, 0, 0])
+    path = write_wrdata(tmp_path / "regulator.dat", time,
+                        {"v(rrail)": ramp, "i(vregsense)": 0 * time, "v(rvout)": 0 * time})
+    with pytest.raises(MeasurementError, match="the ramp covers"):
+        model.regulator_ramps(path, np.linspace(0, model.SWEEP_STOP, 361))

@@ -60,37 +60,25 @@ for them.
 
 ## Record of attempts: pce_m10dbm (15 % at -10 dBm into 50 kohm, typical)
 
-1. Width sweep above, 2 pF pump capacitors, l = 0.5 um. Best 11.8 % at 40 um. The diodes drop about
-   0.5 V at their 150 uA peaks against a 0.74 V amplitude at rfin. A Dickson multiplier's efficiency
-   is bounded near Vout/(Vout + 2n Vd), which is 0.77/(0.77 + 8 x 0.5) = 16 %, and the match loses
-   another 15 to 17 % in the inductor at a network Q near 8. A wider diode lowers the drop, but its
-   capacitance then passes what the match can absorb, so no width gives 15 %.
-2. Pump capacitors 4 pF and diode length 0.4 um (`width_sweep.py --length 0.4 --pump 4e-12`), to
-   raise the coupling to the pump nodes and the current per micron. Best 13.2 % at 60 um (12.4 %
-   at 40 um, 13.0 % at 80 um). The same with l = 0.5 um gives 12.2 % at 50 and 60 um. The 0.4 um
-   device is not taken, because its gate has no 3.3 V rating in the process specification.
-3. Pump capacitors 8 pF, l = 0.4 um (`--pump 8e-12`). Best 12.6 % at 70 um, lower than with 4 pF.
+The row is out of reach for this multiplier. A Dickson multiplier's efficiency is bounded near
+Vout/(Vout + 2n Vd). Into 50 kohm at -10 dBm the rail is about 0.77 V, and at their 150 uA peaks the
+diodes drop about 0.5 V against a 0.74 V amplitude at rfin, so the bound is 0.77/(0.77 + 8 x 0.5)
+= 16 %. The inductor takes another 15 to 17 % of the available power at a network Q near 8. A wider
+diode lowers the drop, but its capacitance then passes what the L-match can absorb. The power split
+(Error budget, below) puts nearly all of the multiplier's loss in the diode drop.
 
-4. Extracted core (fourth attempt, from the power split below). The extraction put 97 fF of coupling
-   capacitor bottom plate on rfin and 30 fF of n-well on each pump node, so the product multiplier
-   (ng = 5, 4 pF) gave 6.38 % at the 59 nH of the schematic match. Variants on the extracted
-   multiplier, pce bench at tt, -10 dBm into 50 kohm (scratch configuration with the inductor as a
-   parameter, 8 us, every window's halves within 0.2 mV):
+Each attempt has a record of its own, with what was changed, the run, the figure before and after,
+and why it fell short:
 
-   | variant | L (nH) | pce (%) |
-   |---|---|---|
-   | ng = 5, 4 pF (before) | 59 | 6.38 |
-   | ng = 5, 4 pF | 50 | 11.24 |
-   | ng = 6, source on the inner strips, 4 pF | 52 | 11.66 |
-   | ng = 6, inner source, 3 pF | 52 | 11.43 |
-   | ng = 6, inner source, 3 pF | 54 | 11.96 |
-   | ng = 6, inner source, 3 pF | 56 | 11.79 |
-   | ng = 6, inner source, 4 pF, W = 42 um | 54 | 11.59 |
+| attempt | best figure |
+|---|---|
+| pce_m10dbm, attempt 1: diode width through the L-match | 11.8 % at 40 um (schematic) |
+| pce_m10dbm, attempt 2: larger pump capacitors and a shorter diode | 13.2 % at 60 um, l = 0.4 um, not taken for its gate rating (schematic) |
+| pce_m10dbm, attempt 3: pump capacitors of 8 pF | 12.6 % at 70 um (schematic) |
+| pce_m10dbm, attempt 4: the extracted core re-tuned | 11.96 % (extracted core) |
 
-   The product takes ng = 6 with the source on the inner strips, 3 pF pump capacitors and 54 nH.
-   With the fingers merged into one device a diode (layout/wells.py) and the redesigned clamp, the
-   whole sign-off run of this revision gives 11.70 %. The row is missed after four attempts. The
-   multiplier converts about 15 % of what reaches rfin, and the diode drop is most of its loss.
+The product takes the fourth attempt's multiplier (ng = 6, source on the inner strips, 3 pF pump
+capacitors, 54 nH). The row stays on the list of open items with its best figure.
 
 ## Error budget
 
@@ -200,8 +188,8 @@ specification's leakage limit (200 nA at 1.8 V) still holds at ff. The clamp dra
 | overstep, largest device voltage (V) | 2.812 | 3.014 | 2.591 |
 
 After a fast start from 0 V at +10 dBm the boost holds the rail at 1.8 to 2.4 V for some
-microseconds, until its lag node catches up. The loop's phase margin with the coupling cmim in
-place is not shown yet, because the clampstab bench is later work.
+microseconds, until its lag node catches up. This first clamp was replaced (Clamp rework, below),
+and the clampstab bench gives the phase margin of the replacement.
 
 ## Clamp rework (design review C2)
 
@@ -265,24 +253,27 @@ the input removed and dropped.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| stepdown, rail before the cut (V) | 2.914 | 3.108 | 2.703 |
-| stepdown, lowest rail after the cut (V) | 2.531 | 2.642 | 2.286 |
-| stepdown, settled rail at 30 us (V) | 2.558 (still rising 1 mV/us) | 2.643 | 2.315 |
+| stepdown, rail before the cut (V) | 2.919 | 3.112 | 2.708 |
+| stepdown, lowest rail after the cut (V) | 2.534 | 2.738 | 2.288 |
+| stepdown, settled rail at 30 us (V) | 2.557 | 2.760 | 2.307 |
 | -5 dBm charge, settled rail (V) | 2.699 | 2.920 | 2.449 |
 | -5 dBm charge, t_settle (us) | 2.05 | 2.68 | 2.99 |
 | -5 dBm charge, t_pg (us) | 1.98 | 2.35 | 1.64 |
 
-The stepdown figures and the -5 dBm figures at ff are from `make sequences` on this revision. Its
--5 dBm charges at tt and ss ran out of time beside a whole sign-off run on the same cores, so those
-two columns are from scratch runs of the same clamp with the reference before its last start-up
-change (`signoff sim signoff/alfrec.toml charge --at pin_dbm=-5`). After the cut the shunt still
-carries the +10 dBm current for a moment, so the rail falls below its -10 dBm value by up to 30 mV
-and comes back within about 8 us, with pg high throughout. At ss the rail then stays at 2.643 V,
-0.12 V below the 2.760 V that the same input gives on a charge from zero, with the clamp's gate on
-its DC line in both. A scratch run of the same step with the reference's start-up before its last
-change settled at 2.755 V, and a rail step of the reference, divider and comparator alone shows no
-change in their current, so the cause of this history is not found yet. At -5 dBm the rail settles within 3 us
-at every corner, where the first clamp took 30 us.
+The stepdown figures are from scratch runs of the stepdown bench with the charge bench's 34 ps
+largest step (`signoff sim` at each corner, schematic reference, divider and comparator, extracted
+core, before the regulator was added). The -5 dBm figures at ff are from `make sequences`, and those
+at tt and ss from scratch runs of the same clamp with the reference before its last start-up change
+(`signoff sim signoff/alfrec.toml charge --at pin_dbm=-5`). After the cut the shunt still carries
+the +10 dBm current for a moment, so the rail falls 20 to 23 mV below its -10 dBm value, with pg
+high throughout. At ss it comes back to within 1 mV of its settled level about 11 us after the cut.
+
+The bench first ran without the charge bench's 34 ps largest step, and at ss the rail then settled
+at 2.643 V, 0.12 V below the 2.760 V of a charge from zero. The charge bench with the same steps
+settles at 2.644 V, and with the 34 ps limit both settle at 2.7595 V, so the step leaves no history
+in the circuit. With 137 ps steps even two 0 V sense sources in the block rails moved the rail by
+83 mV, which shows that those runs were not converged. At -5 dBm the rail settles within 3 us at
+every corner, where the first clamp took 30 us.
 
 ## Power-good on a decaying rail (design review C1 and C3)
 
@@ -321,6 +312,41 @@ PASS (zero DRC errors, LVS matched). In the clamp_drive cell each Metal4 net tra
 its own terminals, and the 5.6 Mohm pull-down is folded into eight 250 um units that alternate ends,
 so the cell is 28051 um2 and no net runs beside another along the resistors (record of attempts for
 clamp_p10dbm). `make plots` redraws the layout picture from build/gds.
+
+### Latch-up ties, the shunt's current path and the rule script
+
+The first drawn shunt had one substrate tie strip below its ten 50 um fingers, and 384 of its
+505 um2 of N+ lay more than 20 um from it, up to 58 um. The kit's DRC deck passed it, because its
+LU.b rule flags only N+ shapes that do not touch the ties grown by 20 um. Each clamp row is now
+ringed by four 1 um ptap strips on one Metal1 ring (their actives 0.5 um apart, because overlapping
+PCells draw broken ties), and the multiplier's first-stage ring is drawn by the same helper. The
+shunt's rail and vss risers are 2.0 um of Metal3, its Metal2 drain and source bars 1.2 um, and each
+via landing has eight cuts. Against the kit's technology LEF ratings (2 mA/um on Metal2 to Metal5,
+0.4 mA a via) the 1 mA path now has margins of 4 on the risers, 3.2 on the landings, 2.4 on the bars
+and 2 on the 1 um Metal4 tracks.
+
+layout/rules.py measures both rules that the specification names on the drawn shapes of every
+cell, and `make layout` runs it, so CI does. N+ is Activ outside pSD, nSD:block, NWell and
+PWell:block, as in the kit's deck; the ties are Activ in pSD. The script grows the ties by a true
+20 um circle and reports the farthest N+. Wide-line spacing is checked on Metal1 to Metal5 (.e and
+.f) and TopMetal2 with the parallel run of the kit's deck. Its figures on this revision:
+
+| cell | N+ outside wells (um2) | beyond 20 um | farthest from a tie (um) | violations |
+|---|---|---|---|---|
+| clamp_shunt | 505.00 | 0.00 | 9.55 | 0 |
+| clamp_drive | 110.30 | 0.00 | 14.50 | 0 |
+| multiplier | none | | | 0 |
+
+On the shunt as first drawn it reports 383.80 um2 beyond 20 um and 58.00 um at the farthest. Both
+drawn configurations end SIGNOFF PASS with the rings (clamp_shunt 1544 um2).
+
+The n-well junctions stay fixed capacitors in the extracted netlists. The kit's ddnwpsub diode was
+tried in their place: signoff's netlist reader refuses it as an unknown device, and with the diode
+fed in through a netlist of its own, the pce run at tt did not finish in 30 CPU-minutes (the first
+50 ns took 4.5 CPU-minutes, against 2.6 s with capacitors), because the subcircuit's corner element
+stalls ngspice once a well falls about 0.25 V below the substrate. The well and PNP currents stay
+estimates from the kit's junction law (Alfrec datasheet, Estimates), and the item is on the list of
+open items.
 
 ## Crossings of the specification's ranges
 
@@ -636,7 +662,7 @@ Each entry gives what was seen, its cause and the fix.
 | charge bench | A charge run at ss took 23 CPU-minutes, and a looser tolerance moved the rail by 20 % or more. | Gear integration loses charge every RF cycle, and the error builds up over the charge. | Trapezoidal integration, reltol 1e-3 and a 34 ps largest step (run-time table above). |
 | pce bench | The first product pce run gave 9.4 % where the sweep gave 12.2 % for the same diodes. | The multiplier's 20 fF rfin wire load detuned the match designed without it. | The series inductor went from 66 nH to 59 nH (11.9 % in a scratch L sweep of 58 to 67 nH), and the run was lengthened to 8 us so that its window is settled. |
 | clamp | The -5 dBm charge crept from 2.90 V at 2 us to 2.645 V at 45 us, and overdrive ended still rising 16 mV/us. | A 2000 um shunt's gate moved by a stack at tens of nanoamps. | A 500 um shunt, a stronger stack and pull-down, and no figure from a run whose end still moves. |
-| clamp | +10 dBm from zero reaches 3.396 V at ss (extracted). | The gate hold releases at a 2.4 V rail on a 17 V/us rise. | Open (clamp_p10dbm on the list of open items). |
+| clamp | +10 dBm from zero reaches 3.396 V at ss (extracted). | The gate hold releases at a 2.4 V rail on a 17 V/us rise, because the drawn net tracks loaded sense. | Tracks between their own terminals and XCS 6.8 um (record of attempts for clamp_p10dbm). 3.140 V at ss. |
 | divider | vdiv/rail read 0.730 on a decaying rail against 0.634 static, and pg released near 0.9 V. | The rhigh legs' own capacitance, about 70 fF a unit. | Speed-up cmims across both legs. |
 | comparator | pg released 2.7 us after vdiv crossed vref. | A 38 nA tail and a hold cmim on the first stage's output. | A 220 nA tail, the hold moved to the second stage. |
 | reference | ref_startup at the 10 us ramp read 1.47 V (tt) and 1.74 V (ss). | Four times the gate load on vbn from long-channel copies in the comparator. | 1 um long copies. |
