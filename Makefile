@@ -5,7 +5,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/alfrec.toml
 CONFIGS := signoff/multiplier.toml signoff/clamp.toml $(CONFIG)
 
-.PHONY: demo test unit signoff pending sweep-width power-split crossings sequences model model-m20dbm model-presets sweep pg-yield noise plots layout extract clean setup
+.PHONY: demo test unit signoff pending sweep-width power-split idle-split crossings sequences model model-m20dbm model-presets sweep pg-yield noise plots layout extract clean setup
 
 # Install the Python packages that the measurements import
 setup: build/.setup
@@ -45,6 +45,10 @@ power-split: setup
 	signoff sim $(CONFIG) powersplit --corner ss --at pin_dbm=-10 --at rload=1meg --at vpreset=2.75 \
 		--at tstop=10u --out build/power-split/ss
 
+# Split the idle current between the blocks at tt, at 1.8 V with the regulator off and at 2.0 V with it on
+idle-split: setup extract
+	signoff sim $(CONFIG) iqblocks --corner tt --out build/idle-split
+
 # Run each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
 crossings: setup extract
@@ -71,15 +75,14 @@ model-m20dbm: setup extract
 		signoff sim $(CONFIG) modellow --corner $$corner --out build/model/m20dbm_$$corner || exit 1; \
 	done
 
-# Record the settled states near turn-on at each corner into benches/model/presets.json (from equal
-# steps this runs for over an hour at ss)
+# Record the settled states of the slow block runs and of the front end's agreement points at each
+# corner into benches/model/presets.json (from equal steps this runs for over an hour at ss)
 model-presets: setup extract
 	@for corner in tt ss ff; do \
 		signoff sim $(CONFIG) modelrecord --corner $$corner --out build/model/record_$$corner || exit 1; \
 	done
-	$(PYTHON) -m alfrec.model --merge build/model/record_tt/spec/modelrecord/tt/presets.json \
-		build/model/record_ss/spec/modelrecord/ss/presets.json \
-		build/model/record_ff/spec/modelrecord/ff/presets.json
+	$(PYTHON) -m alfrec.model --merge $(foreach corner,tt ss ff,$(foreach part,sweep low agreement,\
+		build/model/record_$(corner)/spec/modelrecord/$(corner)/presets_$(part).json))
 
 # Sweep the model from -20 to +10 dBm at every corner
 sweep: model
@@ -105,6 +108,8 @@ noise: setup
 plots:
 	PYTHONPATH=. $(PYTHON) doc/plots/plot_charge.py build/demo/charge.dat doc/plots/charge_tt.png
 	PYTHONPATH=. $(PYTHON) doc/plots/plot_pg_histogram.py build/signoff/alfrec/spec/values.csv doc/plots/pg_histogram.png
+	PYTHONPATH=. $(PYTHON) doc/plots/plot_regulator.py build/signoff/alfrec/spec/regramp/tt_iload_0/regramp.dat \
+		doc/plots/vout_vs_rail.png
 	$(PYTHON) doc/plots/plot_sweep.py build/model/sweep.csv build/signoff/alfrec/spec/values.csv \
 		doc/plots/rail_vs_input.png doc/plots/efficiency_vs_input.png
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) doc/plots/plot_layout.py build/gds doc/plots/core_layout.png

@@ -120,22 +120,21 @@ TARGET_RAIL = 1.8
 TARGET_LOAD = 1e6
 SEARCH_DBM = (-30.0, 0.0)
 
-# Whole front end: load capacitor, run length and preset rail per point and corner
-# The presets are settled rails of earlier transistor runs (charge bench at 1 Mohm, preset runs at
-# 50 kohm), never the model's, so the short runs start near their answer. A stale preset shows as
-# a moving end window and gives no figure.
+# Whole front end: load capacitor and run length per point
+# Each short run starts from its recorded settled state (benches/model/presets.json, written by
+# `make model-presets`), so a state gone stale shows as a moving end window and gives no figure.
+# Recording runs the point for record_stop from the model's answer and extrapolates until a run
+# of the checking length is flat.
 FRONTEND_POINTS = (
     {"figure": "err_pct", "label": "m10dbm", "pin_dbm": -10.0, "rload": 1e6, "cload": "10p",
-     "stop": 3.5e-6, "preset": {"tt": 2.55745, "ss": 2.7595, "ff": 2.30737}},
+     "stop": 3.5e-6, "record_stop": 8e-6, "record_tries": 4, "ripple": True},
     {"figure": "err_50k_pct", "label": "50k", "pin_dbm": -10.0, "rload": 50e3, "cload": "10p",
-     "stop": 2.5e-6, "preset": {"tt": 0.76595, "ss": 0.688, "ff": 0.860}},
+     "stop": 2.5e-6, "record_stop": 6e-6, "record_tries": 4},
 )
 
-# -10 dBm into 1 Mohm with the regulator beside the front end and the logic drawing 5 uA from vout
-# beside its 100 pF, from the settled rail of a longer run of the same point (regload bench)
+# -10 dBm into 1 Mohm with the logic drawing 5 uA from vout beside its 100 pF (regload bench)
 REGLOAD_POINT = {"figure": "err_pct", "label": "regload", "pin_dbm": -10.0, "rload": 1e6, "cload": "10p",
-                 "iload": 5e-6, "cout": "100p", "stop": 3.5e-6,
-                 "preset": {"tt": 2.2, "ss": 2.4, "ff": 2.0}}
+                 "iload": 5e-6, "cout": "100p", "stop": 3.5e-6, "record_stop": 12e-6, "record_tries": 5}
 
 # The -20 dBm point, near turn-on, where the rail settles over tens of microseconds: the run
 # starts from the recorded settled rail and pump nodes (PRESETS) and lasts 3.5 us; recording
@@ -877,15 +876,12 @@ def frontend_vout(path):
 
 def frontend_deck(simulator, name, point, nodes, stop):
     values = {key.upper(): f"{nodes[key]:.6f}" for key in STATE_NODES}
-    regulator, vout = "", ""
+    logic = ""
     if point.get("iload"):
-        regulator = (f"Xreg rail 0 xfe.vref xfe.vbn vout regulator\nIlogic vout 0 {point['iload']:g}\n"
-                     f"Clogic vout 0 {point['cout']}")
-        vout = " v(vout)"
+        logic = f"Ilogic vout 0 {point['iload']:g}\nClogic vout 0 {point['cout']}"
     deck = simulator.deck("frontend.sp", name, {
         "VSOURCE": f"{source_amplitude(point['pin_dbm']):.6f}", "RLOAD": f"{point['rload']:g}",
-        "CLOAD": point["cload"], "STOP": f"{stop:.3e}", "DATA": name + ".dat", "REGULATOR": regulator,
-        "VOUT": vout, **values})
+        "CLOAD": point["cload"], "STOP": f"{stop:.3e}", "DATA": name + ".dat", "LOGIC": logic, **values})
     simulator.run(deck)
     return os.path.join(simulator.folder, name + ".dat")
 
@@ -897,21 +893,8 @@ def compare(fit, point, measured):
     figure(point["figure"], 100 * abs(modelled - measured) / measured)
 
 
-def frontend_runs(simulator, fit, corner, points=FRONTEND_POINTS):
-    for point in points:
-        if corner not in point["preset"]:
-            raise MeasurementError(f"no preset rail for corner {corner}")
-        name = f"frontend_{point['label']}"
-        path = frontend_deck(simulator, name, point, equal_steps(point["preset"][corner]), point["stop"])
-        compare(fit, point, frontend_rail(path))
-
-
-def regload_run(simulator, fit, corner, point=REGLOAD_POINT):
+def regload_compare(fit, point, path):
     """The whole front end with the logic's load against the model's regulated rail."""
-    if corner not in point["preset"]:
-        raise MeasurementError(f"no preset rail for corner {corner}")
-    path = frontend_deck(simulator, "frontend_regload", point, equal_steps(point["preset"][corner]),
-                         point["stop"])
     measured, vout = frontend_rail(path), frontend_vout(path)
     figure("vrail_fe", measured)
     figure("vout", vout)
@@ -923,6 +906,18 @@ def regload_run(simulator, fit, corner, point=REGLOAD_POINT):
     figure(point["figure"], 100 * abs(solved[0] - measured) / measured)
 
 
+def rail_compare(fit, point, path):
+    compare(fit, point, frontend_rail(path))
+
+    # read vout's ripple, with only the regulator's own capacitance on it
+    if point.get("ripple"):
+        frontend_vout(path)
+        wave = waveform.read(path, ["v(vout)"])
+        last = wave.time >= wave.time[-1] - TAIL
+        ripple = float(np.ptp(wave["v(vout)"][last]))
+        figure("vout_ripple_mv", 1000 * ripple)
+
+
 def low_start(fit, point):
     """A first state for recording: the 1 Mohm block state nearest the modelled amplitude."""
     amplitude = fit.solve(point["pin_dbm"], point["rload"])[0]
@@ -930,9 +925,20 @@ def low_start(fit, point):
     return dict(nearest["first"]["state"])
 
 
-def frontend_low(simulator, fit, presets, record=False, points=LOW_POINTS):
-    """The front end near turn-on from its recorded state; recording reruns it from the
-    extrapolated fixed point until a run of the checking length is flat."""
+def first_state(fit, point):
+    """A first state for recording: the block state nearest the modelled amplitude, or with the
+    logic's load, equal pump steps of the model's regulated rail."""
+    if point.get("iload"):
+        solved = fit.regulated_solve(point["pin_dbm"], point["rload"], point["iload"])
+        if solved is None:
+            raise MeasurementError(f"the model holds no regulated rail for {point['label']}")
+        return equal_steps(solved[0])
+    return low_start(fit, point)
+
+
+def settled_runs(simulator, fit, presets, record=False, points=LOW_POINTS, judge=rail_compare):
+    """The front end from its recorded state; recording reruns it from the extrapolated fixed
+    point until a run of the checking length is flat."""
     span = SLOW_WINDOW_CYCLES / FREQUENCY
     columns = ["v(rail)"] + [f"v(xfe.xmult.{node})" for node in PUMP_NODES]
     recorded = {}
@@ -943,11 +949,11 @@ def frontend_low(simulator, fit, presets, record=False, points=LOW_POINTS):
             if not nodes:
                 raise MeasurementError(f"no recorded state for {name} at corner {fit.corner} "
                                        "(make model-presets)")
-            compare(fit, point, frontend_rail(frontend_deck(simulator, name, point, nodes, point["stop"])))
+            judge(fit, point, frontend_deck(simulator, name, point, nodes, point["stop"]))
             continue
 
         checked = bool(nodes)
-        nodes = nodes or low_start(fit, point)
+        nodes = nodes or first_state(fit, point)
         for attempt in range(1, point["record_tries"] + 1):
             # a recorded state is checked first, then each attempt runs long and extrapolates
             if attempt > 1 or not checked:
@@ -957,23 +963,22 @@ def frontend_low(simulator, fit, presets, record=False, points=LOW_POINTS):
                 progress(f"{name}_long_{attempt}: rail {means[-1][0]:.5f} V at the end, extrapolated "
                          f"{nodes['rail']:.5f} V")
             try:
-                measured = frontend_rail(frontend_deck(simulator, f"{name}_check_{attempt}", point, nodes,
-                                                       point["stop"]))
+                judge(fit, point, frontend_deck(simulator, f"{name}_check_{attempt}", point, nodes,
+                                                point["stop"]))
             except MeasurementError as error:
                 progress(f"{name}_check_{attempt}: {error}")
                 continue
             recorded[point["label"]] = nodes
-            compare(fit, point, measured)
             break
         else:
             raise MeasurementError(f"{name}: no flat run after {point['record_tries']} extrapolations")
     return recorded
 
 
-def record_presets(path, fit, frontend=None):
+def record_presets(path, fit, frontend=None, blocks=True):
     """Write the settled states of the slow block runs and of the front end at the corner."""
     block = {}
-    for entry in fit.points:
+    for entry in fit.points if blocks else ():
         for (hold, ohms, _), part in zip(BLOCK_POINTS[entry["amplitude"]], ("first", "second")):
             if slow_point(entry["amplitude"], ohms):
                 block[preset_key(entry["amplitude"], ohms)] = entry[part]["state"]
@@ -999,8 +1004,9 @@ def merge_presets(paths, out):
         except (OSError, ValueError, KeyError) as error:
             raise MeasurementError(f"{path}: no recorded states ({error})") from None
     with open(out, "w", encoding="ascii") as stream:
-        json.dump({"generator": "written by `make model-presets` (python3 -m alfrec.model --sweep "
-                                "--record and --low --record at each corner, then --merge); do not edit",
+        json.dump({"generator": "written by `make model-presets` (python3 -m alfrec.model --sweep --record, "
+                                "--low --record and --frontend --regload --record at each corner, then "
+                                "--merge); do not edit",
                    "corners": corners}, stream, indent=1, sort_keys=True)
         stream.write("\n")
     progress(f"wrote {out} with {', '.join(sorted(corners))}")
@@ -1030,15 +1036,15 @@ def main(argv=None):
                         help="fit every amplitude, near turn-on too, for the sweep and the yield")
     parser.add_argument("--record", action="store_true",
                         help="with --sweep, settle every slow block run and write its state; with --low, "
-                             "also the front end near turn-on")
+                             "--frontend or --regload, also the front end at those points")
     parser.add_argument("--merge", nargs="+", metavar="STATES",
                         help="gather the corners' recorded states into the presets file and stop")
     args = parser.parse_args(argv)
     if args.merge:
         merge_presets(args.merge, PRESETS)
         return 0
-    if args.record and not (args.low or args.sweep):
-        parser.error("--record goes with --low or --sweep")
+    if args.record and not (args.low or args.sweep or args.frontend or args.regload):
+        parser.error("--record goes with --low, --sweep, --frontend or --regload")
 
     # collect the run's setting
     folder = environment_path("SIGNOFF_DIR")
@@ -1058,17 +1064,22 @@ def main(argv=None):
         amplitudes = FIGURE_AMPLITUDES
     fit = fit_corner(simulator, corner, amplitudes, presets, args.record)
     fit.save(os.path.join(folder, "fit.json"))
-    if args.frontend:
-        frontend_runs(simulator, fit, corner)
-    elif args.regload:
-        regload_run(simulator, fit, corner)
-    elif args.low:
-        recorded = frontend_low(simulator, fit, presets, args.record)
+    if args.frontend or args.regload:
+        recorded = {}
+        if args.frontend:
+            recorded.update(settled_runs(simulator, fit, presets, args.record, FRONTEND_POINTS))
+        if args.regload:
+            recorded.update(settled_runs(simulator, fit, presets, args.record, (REGLOAD_POINT,),
+                                         regload_compare))
         if args.record:
-            record_presets(os.path.join(folder, "presets.json"), fit, recorded)
+            record_presets(os.path.join(folder, "presets_agreement.json"), fit, recorded, blocks=False)
+    elif args.low:
+        recorded = settled_runs(simulator, fit, presets, args.record)
+        if args.record:
+            record_presets(os.path.join(folder, "presets_low.json"), fit, recorded)
     else:
         if args.record:
-            record_presets(os.path.join(folder, "presets.json"), fit)
+            record_presets(os.path.join(folder, "presets_sweep.json"), fit)
         model_figures(fit)
     progress(f"{simulator.cpu:.1f} CPU-s of ngspice, {time.time() - started:.1f} s")
     return 0

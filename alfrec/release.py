@@ -22,12 +22,14 @@ def main(argv=None):
     parser.add_argument("--rf-on", type=float,
                         help="instant the RF comes back, in s (a dropout)")
     parser.add_argument("--freq", type=float, default=915e6, help="RF frequency in Hz")
+    parser.add_argument("--vout", action="store_true",
+                        help="also give the regulated output at the release, from v(vout)")
     args = parser.parse_args(argv)
     if args.rf_on is not None and args.rf_on <= args.rf_off:
         raise MeasurementError("the RF must come back after it goes away")
 
     # read and check that the run outlasts the dropout
-    wave = waveform.read(args.data, ["v(rail)", "v(pg)"])
+    wave = waveform.read(args.data, ["v(rail)", "v(pg)"] + (["v(vout)"] if args.vout else []))
     last_event = args.rf_off if args.rf_on is None else args.rf_on
     wave.require_until(last_event + charge.DIP_WINDOW, "the rail after the RF changes")
     time, rail, pg = wave.time, wave["v(rail)"], wave["v(pg)"]
@@ -56,6 +58,8 @@ def main(argv=None):
         note(f"no vrelease, pg released only after the RF came back at {args.rf_on * 1e6:.4f} us")
         return 0
     figure("vrelease", vrelease)
+    if args.vout:
+        figure("vout_release", waveform.interpolate(time, wave["v(vout)"], release_instant))
     if args.rf_on is None:
         return 0
 

@@ -12,7 +12,7 @@ import sys
 import numpy as np
 from scipy import special
 
-from alfrec import charge, waveform
+from alfrec import charge, efficiency, waveform
 from alfrec.waveform import MeasurementError, figure, note, progress
 
 GROUNDS = {"0", "gnd"}
@@ -53,6 +53,9 @@ KELVIN = 273.15
 TAIL = charge.TAIL
 BAND = charge.BAND
 HORIZON = charge.HORIZON
+
+# halves of the averaging window, as for the efficiency
+SETTLED = efficiency.SETTLED
 
 
 _OPERATORS = {
@@ -454,7 +457,11 @@ def main(argv=None):
     parser.add_argument("--estimates-only", action="store_true",
                         help="print only the substrate estimates")
     parser.add_argument("--until", type=float, help="instant in s that the run must reach")
+    parser.add_argument("--window", type=float, default=TAIL,
+                        help=f"settled end in s for the averaged estimates (default {TAIL * 1e6:g} us)")
     args = parser.parse_args(argv)
+    if args.window <= 0:
+        raise MeasurementError("the averaging window must be positive")
 
     # read the kit figures
     kit_root = os.environ.get("PDK_ROOT")
@@ -494,7 +501,7 @@ def main(argv=None):
     if args.until is not None:
         wave.require_until(args.until, "the run")
     if args.estimates_only:
-        needed = {device.node(name) for device in wells for name in ("d", "s", "b")}
+        needed = {device.node(name) for device in wells for name in ("d", "s", "b")} | {"rail"}
     else:
         needed = {node for device in devices for node in device.nodes} | {"rail"}
     missing = sorted(node for node in needed if node != "0" and f"v({node})" not in wave)
@@ -558,12 +565,16 @@ def main(argv=None):
     well_current = (-math.inf, None, 0)
     pnp_high = (-math.inf, None, 0)
     pnp_current = (-math.inf, None, 0)
+    well_sum = np.zeros_like(wave.time)
+    well_power = np.zeros_like(wave.time)
+    pnp_sum = np.zeros_like(wave.time)
+    pnp_power = np.zeros_like(wave.time)
     with np.errstate(over="ignore"):
         for device in wells:
             geometry = pmos_geometry(device)
             bulk = voltage(device.node("b"))
-            source = voltage(device.node("s")) - bulk
-            drain = voltage(device.node("d")) - bulk
+            emitters = [voltage(device.node(name)) for name in ("s", "d")]
+            source, drain = (emitter - bulk for emitter in emitters)
 
             # check the n-well against the substrate
             index = int(np.argmin(bulk))
@@ -573,13 +584,15 @@ def main(argv=None):
             # which would add is per um of perimeter; this estimate leaves that term out
             # The kit scales rs by area for the bottom diode and by perimeter for the edge one.
             scale = kit["well_n"] * thermal
-            current = float(
+            well = (
                 series_diode(well_is * geometry["area"], kit["well_rs"] / geometry["area"],
-                             scale, -bulk[index])
+                             scale, -bulk)
                 + series_diode(well_jsw * geometry["perimeter"],
-                               kit["well_rsw"] / geometry["perimeter"], scale, -bulk[index]))
-            if current > well_current[0]:
-                well_current = (current, device, index)
+                               kit["well_rsw"] / geometry["perimeter"], scale, -bulk))
+            if well[index] > well_current[0]:
+                well_current = (float(well[index]), device, index)
+            well_sum += well
+            well_power += well * -bulk
 
             # check p+ diffusions against the well
             forward = np.maximum(source, drain)
@@ -589,12 +602,16 @@ def main(argv=None):
             # the emitter resistance carries the base current too, so it counts (1 + 1/bf) times
             scale = kit["pnp_nf"] * thermal
             collector = np.zeros_like(source)
-            for strip, forward in ((geometry["source"], source), (geometry["drain"], drain)):
+            for strip, forward, emitter in zip((geometry["source"], geometry["drain"]),
+                                               (source, drain), emitters):
                 resistance = kit["pnp_re"] / strip * (1 + 1 / kit["pnp_bf"])
-                collector = collector + series_diode(pnp_is * strip, resistance, scale, forward)
+                strip_current = series_diode(pnp_is * strip, resistance, scale, forward)
+                collector = collector + strip_current
+                pnp_power += strip_current * emitter
             index = int(np.argmax(collector))
             if collector[index] > pnp_current[0]:
                 pnp_current = (float(collector[index]), device, index)
+            pnp_sum += collector
 
     note("the sub_well and sub_pnp figures are estimates from the node voltages, because the "
          "kit's models hold neither the n-well to substrate junction nor the vertical PNP")
@@ -615,6 +632,49 @@ def main(argv=None):
     note(f"largest PNP forward voltage in {where(pnp_high)}")
     figure("sub_pnp_ua_est", pnp_current[0] * 1e6)
     note(f"largest PNP current in {where(pnp_current)}")
+
+    # average the estimates over the settled end
+    # The averages stand for a settled state, so none is given from a window whose two halves
+    # differ by more than the efficiency allows.
+    stop = float(wave.time[-1])
+    start = stop - args.window
+    if start < wave.time[0]:
+        raise MeasurementError(f"the run is shorter than a window of {args.window * 1e6:g} us")
+    middle = start + args.window / 2
+    rail = wave["v(rail)"]
+    first = waveform.window_mean(wave.time, rail, start, middle)
+    second = waveform.window_mean(wave.time, rail, middle, stop)
+    mean = (first + second) / 2
+    progress(f"averages from {start * 1e6:.4f} to {stop * 1e6:.4f} us: rail halves {first:.5f} V "
+             f"and {second:.5f} V")
+    if abs(second - first) > SETTLED * abs(mean):
+        note(f"no sub_well_ua_avg, sub_pnp_ua_avg or sub_power_uw_avg, the halves of the last "
+             f"{args.window * 1e6:g} us differ by more than {SETTLED * 100:g}% of the mean rail")
+        return 0
+
+    def average(values, first=start, last=stop):
+        return waveform.window_mean(wave.time, values, first, last)
+
+    progress(f"well current halves {average(well_sum, start, middle) * 1e6:.5g} and "
+             f"{average(well_sum, middle, stop) * 1e6:.5g} uA, PNP current halves "
+             f"{average(pnp_sum, start, middle) * 1e6:.5g} and "
+             f"{average(pnp_sum, middle, stop) * 1e6:.5g} uA")
+    figure("sub_well_ua_avg", average(well_sum) * 1e6)
+    figure("sub_pnp_ua_avg", average(pnp_sum) * 1e6)
+    well_uw, pnp_uw = average(well_power) * 1e6, average(pnp_power) * 1e6
+    figure("sub_power_uw_avg", well_uw + pnp_uw)
+    note(f"the sub_*_avg figures are estimates, averaged over the last {args.window * 1e6:g} us "
+         f"and summed over all {len(wells)} wells")
+    note(f"sub_power_uw_avg is the mean of each well current times its substrate to well voltage "
+         f"({well_uw:.4g} uW) plus each PNP collector current times its emitter to substrate "
+         f"voltage ({pnp_uw:.4g} uW), with the substrate at ground")
+
+    # compare with the power that the source can give
+    if os.environ.get("SIGNOFF_PIN_DBM", "").strip():
+        limit = efficiency.available_power(waveform.environment_number("SIGNOFF_PIN_DBM")) * 1e6
+        if well_uw + pnp_uw > limit:
+            note(f"sub_power_uw_avg exceeds the {limit:.4g} uW available from the source, so at "
+                 f"this bias the estimates, the PNP's above all, read far too high")
     return 0
 
 

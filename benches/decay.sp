@@ -11,7 +11,7 @@ Xseries ant rfin inductor_q40
 Cpad rfin 0 100f
 
 * front end, its load and the chip's pg input
-Xfe rfin rail pg 0 frontend
+Xfe rfin rail pg vout 0 frontend
 Rload rail 0 1meg
 Cload rail 0 10p
 Cpg pg 0 20f
@@ -32,9 +32,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(rail) v(pg)
+save v(rail) v(pg) v(vout)
 tran 137p 14u
-linearize v(rail) v(pg)
-wrdata decay.dat v(rail) v(pg)
+linearize v(rail) v(pg) v(vout)
+wrdata decay.dat v(rail) v(pg) v(vout)
 .endc
 .end

@@ -10,7 +10,7 @@ Cpad rfin 0 100f
 * rail held at vdd, ramped up to start the reference as at power-up
 Vrail supply 0 pwl(0 0 10u {vdd})
 Rsense supply rail 10
-Xfe rfin rail pg 0 frontend
+Xfe rfin rail pg vout 0 frontend
 Cpg pg 0 20f
 
 .control

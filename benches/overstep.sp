@@ -13,7 +13,7 @@ Xseries ant rfin inductor_q40
 Cpad rfin 0 100f
 
 * front end, its load and the chip's pg input
-Xfe rfin rail pg 0 frontend
+Xfe rfin rail pg vout 0 frontend
 Rload rail 0 1meg
 Cload rail 0 10p
 Cpg pg 0 20f
@@ -31,7 +31,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.gate)
+save v(rail) v(rfin) v(pg) v(vout) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.gate)
 + v(xfe.xclamp.xdrive.hold) v(xfe.xclamp.xdrive.middle) v(xfe.xclamp.xdrive.pull1)
 + v(xfe.xclamp.xdrive.pull2) v(xfe.xclamp.xdrive.pull3) v(xfe.xclamp.xdrive.pull4)
 + v(xfe.xclamp.xdrive.pull5) v(xfe.xclamp.xdrive.pull6) v(xfe.xclamp.xdrive.pull7)
@@ -40,9 +40,16 @@ save v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.gate)
 + v(xfe.xdiv.lower3) v(xfe.xdiv.pgb) v(xfe.xdiv.tap) v(xfe.xdiv.upper1) v(xfe.xdiv.upper2)
 + v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1) v(xfe.xmult.b2)
 + v(xfe.xmult.b3) v(xfe.xref.bump) v(xfe.xref.kick) v(xfe.xref.nsrc) v(xfe.xref.vbp)
-+ v(xfe.xref.vgate)
++ v(xfe.xref.vgate) v(xfe.xreg.adapt) v(xfe.xreg.dmirror) v(xfe.xreg.drain) v(xfe.xreg.dtail)
++ v(xfe.xreg.en) v(xfe.xreg.enb) v(xfe.xreg.fb) v(xfe.xreg.gate) v(xfe.xreg.lag)
++ v(xfe.xreg.lagbias) v(xfe.xreg.lagsrc) v(xfe.xreg.low) v(xfe.xreg.mirror) v(xfe.xreg.sense)
++ v(xfe.xreg.sensesrc) v(xfe.xreg.tail) v(xfe.xreg.tap) v(xfe.xreg.timer)
 tran 137p 20u 0 34p
 rusage totcputime
+
+* Read vout before the step and its highest point after it
+meas tran vout_at_step find v(vout) at=12u
+meas tran vout_max max v(vout) from=12u to=20u
 wrdata overstep.dat v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.gate)
 + v(xfe.xclamp.xdrive.hold) v(xfe.xclamp.xdrive.middle) v(xfe.xclamp.xdrive.pull1)
 + v(xfe.xclamp.xdrive.pull2) v(xfe.xclamp.xdrive.pull3) v(xfe.xclamp.xdrive.pull4)
@@ -52,6 +59,9 @@ wrdata overstep.dat v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(x
 + v(xfe.xdiv.lower3) v(xfe.xdiv.pgb) v(xfe.xdiv.tap) v(xfe.xdiv.upper1) v(xfe.xdiv.upper2)
 + v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1) v(xfe.xmult.b2)
 + v(xfe.xmult.b3) v(xfe.xref.bump) v(xfe.xref.kick) v(xfe.xref.nsrc) v(xfe.xref.vbp)
-+ v(xfe.xref.vgate)
++ v(xfe.xref.vgate) v(vout) v(xfe.xreg.adapt) v(xfe.xreg.dmirror) v(xfe.xreg.drain)
++ v(xfe.xreg.dtail) v(xfe.xreg.en) v(xfe.xreg.enb) v(xfe.xreg.fb) v(xfe.xreg.gate) v(xfe.xreg.lag)
++ v(xfe.xreg.lagbias) v(xfe.xreg.lagsrc) v(xfe.xreg.low) v(xfe.xreg.mirror) v(xfe.xreg.sense)
++ v(xfe.xreg.sensesrc) v(xfe.xreg.tail) v(xfe.xreg.tap) v(xfe.xreg.timer)
 .endc
 .end

@@ -11,7 +11,7 @@ Xseries ant rfin inductor_q40
 Cpad rfin 0 100f
 
 * front end and the efficiency load
-Xfe rfin rail pg 0 frontend
+Xfe rfin rail pg vout 0 frontend
 Rload rail 0 50k
 Cload rail 0 10p
 Cpg pg 0 20f
@@ -26,14 +26,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(rail) v(pg) v(xfe.vbn) v(xfe.vref) v(xfe.xcomp.first) v(xfe.xcomp.mirror)
+save v(rail) v(pg) v(vout) v(xfe.vbn) v(xfe.vref) v(xfe.xcomp.first) v(xfe.xcomp.mirror)
 + v(xfe.xcomp.second) v(xfe.xcomp.pgslow) v(xfe.xcomp.pgbar) v(xfe.xdiv.pgb) v(xfe.xmult.a1)
 + v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1) v(xfe.xmult.b2) v(xfe.xmult.b3)
-+ v(xfe.xref.kick) v(xfe.xref.vbp)
++ v(xfe.xref.kick) v(xfe.xref.vbp) v(xfe.xreg.adapt) v(xfe.xreg.dmirror) v(xfe.xreg.drain)
++ v(xfe.xreg.dtail) v(xfe.xreg.en) v(xfe.xreg.enb) v(xfe.xreg.fb) v(xfe.xreg.gate) v(xfe.xreg.lag)
++ v(xfe.xreg.lagbias) v(xfe.xreg.lagsrc) v(xfe.xreg.low) v(xfe.xreg.mirror) v(xfe.xreg.sense)
++ v(xfe.xreg.sensesrc) v(xfe.xreg.tail) v(xfe.xreg.tap) v(xfe.xreg.timer)
 tran 137p 8u 6.9u 34p
-wrdata pce.dat v(rail) v(pg) v(xfe.vbn) v(xfe.vref) v(xfe.xcomp.first) v(xfe.xcomp.mirror)
+wrdata pce.dat v(rail) v(pg) v(vout) v(xfe.vbn) v(xfe.vref) v(xfe.xcomp.first) v(xfe.xcomp.mirror)
 + v(xfe.xcomp.second) v(xfe.xcomp.pgslow) v(xfe.xcomp.pgbar) v(xfe.xdiv.pgb) v(xfe.xmult.a1)
 + v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1) v(xfe.xmult.b2) v(xfe.xmult.b3)
-+ v(xfe.xref.kick) v(xfe.xref.vbp)
++ v(xfe.xref.kick) v(xfe.xref.vbp) v(xfe.xreg.adapt) v(xfe.xreg.dmirror) v(xfe.xreg.drain)
++ v(xfe.xreg.dtail) v(xfe.xreg.en) v(xfe.xreg.enb) v(xfe.xreg.fb) v(xfe.xreg.gate) v(xfe.xreg.lag)
++ v(xfe.xreg.lagbias) v(xfe.xreg.lagsrc) v(xfe.xreg.low) v(xfe.xreg.mirror) v(xfe.xreg.sense)
++ v(xfe.xreg.sensesrc) v(xfe.xreg.tail) v(xfe.xreg.tap) v(xfe.xreg.timer)
 .endc
 .end

@@ -12,7 +12,7 @@ Xseries antl rfin inductor_q40
 Cpad rfin 0 100f
 
 * front end and its load
-Xfe rfin rail pg 0 frontend
+Xfe rfin rail pg vout 0 frontend
 Rload rail 0 {rload}
 Cload rail 0 10p
 Cpg pg 0 20f

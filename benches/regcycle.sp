@@ -1,5 +1,9 @@
 * Regulator on a weak source: the rail from a Thevenin source with the logic's load
 
+* reg_cycle_pg holds pg at 1 V or more after its first assertion, reg_cycle_count needs a third
+* enable within 1200 us so that the run spans two cycles, and reg_supply_m10dbm holds vout within
+* 1.122 to 1.278 V at the end of the -10 dBm run.
+
 * vth behind rth stands for the multiplier near the clamp's onset: 3.8 V behind 200 kohm at
 * -10 dBm, 2.63 V behind 215 kohm at -12 dBm (typical)
 VTH source 0 PWL(0 0 1u {vth})

@@ -1,5 +1,9 @@
 * Regulator enable window on a slow rail ramp
 
+* reg_enable holds the on level at or below 2.2 V, reg_off_margin and reg_off_margin_mc hold the
+* off level at least 150 mV above pg's release in the same run, and reg_headroom holds vout at
+* 1.122 V or more with the rail 20 mV above the off level.
+
 * Ramp the rail up to 2.6 V and back down to 1.0 V at 1 V/ms
 * The enable levels must sit inside the rail's range with 150 mV above pg's release, so the rail
 * turns at 2.6 V, above the highest on level, and falls through both off levels.
@@ -24,6 +28,8 @@ CLOGIC vout 0 100p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 0.2u 4.2m 0 50n
 
 * Enable on the way up, off and pg's release on the way down
@@ -39,5 +45,9 @@ echo "off_margin_mv = $&off_margin_mv"
 * vout 20 mV above the off level on the way down
 let near_off = voff + 0.02
 meas tran vout_near_off find v(vout) when v(rail)=$&near_off fall=1
+
+* Keep the sweep for the datasheet's plot
+linearize v(rail) v(vout) v(pg) v(xreg.en)
+wrdata regramp.dat v(rail) v(vout) v(pg) v(xreg.en)
 .endc
 .end

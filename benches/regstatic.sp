@@ -1,7 +1,13 @@
 * Regulator soft start, static output and turn-off
 
+* reg_vout_static and reg_vout_mc hold the settled vout within 1.122 to 1.278 V, reg_soft_time
+* holds the soft start to 60 us, reg_soft_peak keeps vout below 1.32 V, reg_soft_current holds the
+* regulator to 3 uA over any 1 us, and reg_off_time takes vout below 0.1 V within 10 us of the
+* turn-off.
+
 * Bring the rail to vrail, hold it, and drop it to 1.2 V at 500 us
-* The hold outlasts the soft start, whose RC sets a settled vout by about 300 us.
+* The hold outlasts the soft start and the release of its current limit, and the divider's
+* feed-forward settling after it, about 250 us at most.
 .param vr={vrail}
 VRAIL source 0 PWL(0 0 10u {vr} 500u {vr} 501u 1.2 560u 1.2)
 VSENSE source rail 0
@@ -21,7 +27,8 @@ BPOR porin 0 V = (1 + tanh((v(vout) - 1.15)/0.01))/2
 RPOR porin por 20k
 CPOR por 0 1n
 BLOGIC vout 0 I = {iload} * (1 + tanh((v(por) - 0.5)/0.02))/2 + 0.1u * v(vout)/1.2
-CLOGIC vout 0 100p
+* The logic's capacitance, 110 pF beside the regulator's own 20 pF, 130 pF in all
+CLOGIC vout 0 110p
 
 .control
 set num_threads=1

@@ -1,5 +1,8 @@
 * Regulator load and line steps
 
+* reg_droop and reg_overshoot hold vout within 40 mV of its level before each load step, and
+* reg_line_step holds it at or below 1.32 V through the rail step.
+
 * Bring the rail up past the on level, down to 2.0 V, then step it to 3.2 V in 50 ns at 400 us
 * The regulator stays on from 2.4 V down to 2.0 V, inside its window at every corner.
 VRAIL source 0 PWL(0 0 10u 2.4 50u 2.4 60u 2.0 400u 2.0 400.05u 3.2 500u 3.2)

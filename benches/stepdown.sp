@@ -12,7 +12,7 @@ Xseries ant rfin inductor_q40
 Cpad rfin 0 100f
 
 * front end, its load and the chip's pg input
-Xfe rfin rail pg 0 frontend
+Xfe rfin rail pg vout 0 frontend
 Rload rail 0 1meg
 Cload rail 0 10p
 Cpg pg 0 20f

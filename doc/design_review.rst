@@ -77,7 +77,8 @@ Plan review
      - moderate
      - The overdrive, overstep and pce benches print both currents as estimates with the lowest
        well voltage. The substrate ring of the first stage belongs to the layout.
-     - overdrive, overstep and pce (sub_well and sub_pnp figures); the layout is later work.
+     - overdrive, overstep and pce (sub_well and sub_pnp figures); the drawn multiplier's
+       substrate ring (``make layout``).
    * - R8
      - A plain L-C break at the shunt gate puts the gate load on one side only.
      - moderate
@@ -208,8 +209,9 @@ plan, the locked limits and the figures of the landed front end, by hand calcula
      - serious
      - The logic holds itself in reset until vout is in regulation, and the soft start is
        specified on 130 pF with the logic in reset.
-     - The regstatic bench's soft start on 100 pF beside the regulator's own capacitance, row
-       reg_soft_start (REGSOFT).
+     - The regstatic bench's soft start on 100 pF beside the regulator's own capacitance, rows
+       reg_soft_time, reg_soft_peak and reg_soft_current. reg_soft_time and reg_soft_current are
+       missed by a few per cent and stay on the open items with their records of attempts.
    * - V2
      - Enabled on pg, whose hysteresis is 150 mV, a 5 uA load at -12 dBm pulls the rail from 1.49 V
        to 1.16 V, pg releases and the cycle repeats.

@@ -38,6 +38,25 @@ def test_decay_gives_the_rail_at_release(wrdata, measure):
     assert set(figures) == {"vrelease"}
 
 
+def test_decay_gives_vout_at_release(wrdata, measure):
+    # the regulator turns off at 1.7 V and empties vout in 1 us
+    time = sampled(15e-6)
+    rail = decaying_rail(time)
+    vout = np.where(rail > 1.7, 1.2, 1.2 * np.exp(-(time - release_instant(1.7)) / 0.2e-6))
+    path = wrdata(time, {"v(rail)": rail, "v(pg)": pg_of(time, rail, rail > 1.3), "v(vout)": vout})
+    figures, _ = measure(release, [path, "--rf-off", RF_OFF, "--freq", FREQ, "--vout"])
+    expected = 1.2 * np.exp(-(release_instant(1.3) - release_instant(1.7)) / 0.2e-6)
+    assert figures["vout_release"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_vout_missing_fails(wrdata, measure):
+    time = sampled(15e-6)
+    rail = decaying_rail(time)
+    path = wrdata(time, {"v(rail)": rail, "v(pg)": pg_of(time, rail, rail > 1.3)})
+    with pytest.raises(MeasurementError):
+        measure(release, [path, "--rf-off", RF_OFF, "--freq", FREQ, "--vout"])
+
+
 def test_late_release_reads_low(wrdata, measure):
     # pg holds 3 us past the rail's 1.3 V, which is where it crosses 1.0 V
     time = sampled(15e-6)

@@ -125,7 +125,14 @@ def test_missing_node_fails(deck, wrdata):
 
 def test_estimates_only_needs_only_the_wells(deck, wrdata, measure):
     figures, _ = measure(stress, [waveforms(wrdata, {}, drop=("big",)), "--estimates-only"])
-    assert set(figures) == {"sub_well_v_min", "sub_well_ua_est", "sub_pnp_v_max", "sub_pnp_ua_est"}
+    assert set(figures) == {"sub_well_v_min", "sub_well_ua_est", "sub_pnp_v_max", "sub_pnp_ua_est",
+                            "sub_well_ua_avg", "sub_pnp_ua_avg", "sub_power_uw_avg"}
+
+
+def test_estimates_only_needs_the_rail(deck, wrdata):
+    path = waveforms(wrdata, {}, drop=("rail", "big"))
+    with pytest.raises(MeasurementError, match="no column for node rail"):
+        stress.main([path, "--estimates-only"])
 
 
 def series_current(saturation, resistance, forward, scale):
@@ -171,6 +178,89 @@ def test_pnp_estimates_in_both_orders(deck, wrdata, measure, rfin, a1, device, c
     assert figures["sub_pnp_v_max"] == pytest.approx(0.7)
     assert figures["sub_pnp_ua_est"] == pytest.approx(current, rel=1e-4)
     assert f"largest PNP current in {device}" in output
+
+
+def held(wrdata, levels, samples):
+    """Node voltages held at the given levels over a range of samples, zero elsewhere."""
+    events = {sample: levels for sample in samples}
+    return waveforms(wrdata, events)
+
+
+# The window is the last 2 us, samples 39 to 59. Levels held up to sample 48 cover 9.5 of its 20
+# steps under the trapezoid rule, and levels from sample 49 on cover 10.5.
+EARLY = range(0, 49)
+LATE = range(49, len(TIME))
+
+
+def test_well_average_over_the_window(deck, wrdata, measure):
+    # xd1's well at -0.6 V, so rfin, its source at 0 V, drives its PNP at 0.6 V but across no
+    # voltage to the substrate
+    figures, output = measure(stress, [held(wrdata, {"xfe.xmult.a1": -0.6}, EARLY)])
+    well = well_current(*XD1_GEOMETRY, 0.6)
+    assert figures["sub_well_ua_est"] == pytest.approx(well, rel=1e-4)
+    assert figures["sub_well_ua_avg"] == pytest.approx(0.475 * well, rel=1e-4)
+    assert figures["sub_pnp_ua_avg"] == pytest.approx(
+        0.475 * pnp_current(XD1_SOURCE, 0.6), rel=1e-4)
+    assert figures["sub_power_uw_avg"] == pytest.approx(0.475 * well * 0.6, rel=1e-4)
+    assert "averaged over the last 2 us and summed over all 2 wells" in output
+
+
+def test_pnp_average_over_the_window(deck, wrdata, measure):
+    # xd1's source 0.7 V above its well at 0 V, its collector current across 0.7 V to substrate
+    figures, _ = measure(stress, [held(wrdata, {"rfin": 0.7}, LATE)])
+    collector = pnp_current(XD1_SOURCE, 0.7)
+    assert figures["sub_pnp_ua_avg"] == pytest.approx(0.525 * collector, rel=1e-4)
+    assert figures["sub_well_ua_avg"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["sub_power_uw_avg"] == pytest.approx(0.525 * collector * 0.7, rel=1e-4)
+
+
+def test_averages_sum_every_well(deck, wrdata, measure):
+    # both wells forward biased through the whole run, xd1 at 0.55 V and xd2 at 0.5 V
+    figures, output = measure(stress, [held(wrdata, {"xfe.xmult.a1": -0.55, "rail": -0.5},
+                                            range(len(TIME)))])
+    first, second = well_current(*XD1_GEOMETRY, 0.55), well_current(*XD2_GEOMETRY, 0.5)
+    assert figures["sub_well_ua_avg"] == pytest.approx(first + second, rel=1e-4)
+
+    # xd1's PNP from rfin at 0 V, xd2's from a1 and from its drain at the rail, both reverse
+    assert figures["sub_pnp_ua_avg"] == pytest.approx(pnp_current(XD1_SOURCE, 0.55), rel=1e-4)
+    well_uw = first * 0.55 + second * 0.5
+    assert figures["sub_power_uw_avg"] == pytest.approx(well_uw, rel=1e-4)
+    assert f"({well_uw:.4g} uW)" in output
+
+
+@pytest.mark.parametrize("pin_dbm, flagged", [("-10", False), ("-40", True)])
+def test_power_beyond_the_source_is_flagged(deck, wrdata, measure, monkeypatch, pin_dbm,
+                                            flagged):
+    # about 0.26 uW into the substrate, against 100 uW at -10 dBm and 0.1 uW at -40 dBm
+    monkeypatch.setenv("SIGNOFF_PIN_DBM", pin_dbm)
+    figures, output = measure(stress, [held(wrdata, {"xfe.xmult.a1": -0.6}, EARLY)])
+    assert 0.1 < figures["sub_power_uw_avg"] < 100
+    assert ("exceeds the" in output) == flagged
+
+
+def test_shorter_window_takes_the_last_samples(deck, wrdata, measure):
+    # 1 us reaches back to sample 49, so only the late level counts
+    figures, output = measure(stress, [held(wrdata, {"xfe.xmult.a1": -0.6}, LATE),
+                                       "--estimates-only", "--window", "1e-6"])
+    assert figures["sub_well_ua_avg"] == pytest.approx(well_current(*XD1_GEOMETRY, 0.6),
+                                                       rel=1e-4)
+    assert "averages from 4.9000 to 5.9000 us" in output
+
+
+@pytest.mark.parametrize("slope, settled", [
+    # the halves of the last 2 us lie 1 us apart, 12 mV or 0.4% of 3.0 V, then 18 mV or 0.6%
+    (12e3, True), (-12e3, True), (18e3, False), (-18e3, False),
+])
+def test_averages_need_settled_halves(deck, wrdata, measure, slope, settled):
+    figures, output = measure(stress, [ending(wrdata, slope), "--estimates-only"])
+    assert "sub_well_ua_est" in figures
+    assert ("sub_well_ua_avg" in figures) == settled
+    assert ("differ by more than 0.5% of the mean rail" in output) != settled
+
+
+def test_window_longer_than_the_run_fails(deck, wrdata):
+    with pytest.raises(MeasurementError, match="shorter than a window of 10 us"):
+        stress.main([waveforms(wrdata, {}), "--estimates-only", "--window", "10e-6"])
 
 
 def test_well_saturation_follows_ngspice():

@@ -11,13 +11,13 @@ Xseries ant rfin inductor_q40
 Cpad rfin 0 100f
 
 * front end, its load and the chip's pg input
-Xfe rfin rail pg 0 frontend
+Xfe rfin rail pg vout 0 frontend
 Rload rail 0 @RLOAD@
 Cload rail 0 @CLOAD@
 Cpg pg 0 20f
 
-* the regulator beside the front end and the logic on vout, where the point has them
-@REGULATOR@
+* the logic on vout, where the point has it
+@LOGIC@
 
 * Preset the rail and the pump nodes
 * An .ic on the rail fails the operating point of the whole front end, so each node is held by
@@ -50,12 +50,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(rail) v(pg)@VOUT@ v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1)
+save v(rail) v(pg) v(vout) v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1)
 + v(xfe.xmult.b2) v(xfe.xmult.b3)
 tran 137p @STOP@ 0 34p
-linearize v(rail) v(pg)@VOUT@ v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1)
+linearize v(rail) v(pg) v(vout) v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1)
 + v(xfe.xmult.b2) v(xfe.xmult.b3)
-wrdata @DATA@ v(rail) v(pg)@VOUT@ v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1)
+wrdata @DATA@ v(rail) v(pg) v(vout) v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1)
 + v(xfe.xmult.b2) v(xfe.xmult.b3)
 .endc
 .end

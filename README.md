@@ -6,7 +6,8 @@ clamped storage rail of at least 1.8 V and tells the chip when that rail is good
 inductor and an on-chip cmim form an L-match, a four-stage Dickson multiplier of bulk-modulated HV
 PMOS diodes (each n-well tied to its own drain) charges the rail, a shunt clamp keeps the rail below
 3.3 V, and a nanoamp reference, an rhigh divider and a hysteretic comparator drive power-good (pg).
-The front end runs from its own rail and has no supply pin.
+A regulator with an enable window of its own supplies 1.2 V (vout) to the chip's logic from the
+rail. The front end runs from its own rail and has no supply pin.
 
 ```
  50 ohm    Ls 54 nH, Q 40 (off-chip)   rfin                          rail
@@ -16,6 +17,9 @@ The front end runs from its own rail and has no supply pin.
                                      (cmim)                          |
                                        |        reference --vref--> comparator --+--> pg
                                       vss       divider ----vdiv--> (hysteresis)
+
+                                     rail ---> regulator (enable window, soft start) ---> vout (1.2 V)
+                                               biased by the reference's vref and vbn
 ```
 
 ## Results
@@ -67,6 +71,32 @@ The project's own rows in the same run:
 | model_rail_m10dbm (model, -10 dBm, 1 Mohm) | at least 1.8 V | 2.309 V | ff |
 | model_sensitivity (model, 1.8 V into 1 Mohm) | at most -10 dBm | -12.78 dBm | tt |
 
+The regulator's rows below are from `signoff sim signoff/alfrec.toml` runs of its benches at tt,
+ss and ff on the committed regulator (regstab, regramp, regstatic, regstep and regcycle, schematic,
+with the reference, divider and comparator beside it). The mismatch rows and the rows that run the
+whole front end come from the sign-off run.
+
+| row | limit | figure | worst corner | status |
+|---|---|---|---|---|
+| reg_stability (loads 0, 0.5 and 5 uA, 0 and 100 pF) | at least 45 deg | 48.0 deg | ff, 5 uA, own 20 pF only | met |
+| reg_enable | at most 2.2 V | 1.874 V (1.701 V at ff) | ss | met |
+| reg_off_margin | at least 150 mV | 209.9 mV | tt | met |
+| reg_headroom (20 mV above the off level, 5 uA) | at least 1.122 V | 1.133 V | ff | met |
+| reg_vout_static (0 and 5 uA, rail 2.3 and 3.3 V) | 1.122 to 1.278 V | 1.139 to 1.251 V | ff, ss | met |
+| reg_droop (0.5 to 5 uA in 100 ns) | at most 40 mV | 39.8 mV | ff | met |
+| reg_overshoot | at most 40 mV | 26.2 mV | ff | met |
+| reg_line_step (2.0 to 3.2 V in 50 ns) | at most 1.32 V | 1.264 V | ss | met |
+| reg_soft_time (130 pF) | at most 60 us | 61.6 us (56.3 us at tt) | ss | open |
+| reg_soft_peak | at most 1.32 V | 1.251 V | ss | met |
+| reg_soft_current | at most 3 uA | 3.61 uA (3.19 uA at ss) | ff | open |
+| reg_off_time | at most 10 us | 8.85 us | ss | met |
+| reg_cycle_pg (-12 dBm Thevenin, 5 uA) | at least 1.0 V | 1.493 V | ff | met |
+| reg_cycle_count (third enable) | at most 1.2 ms | 0.136 ms | ss | met |
+| reg_supply_m10dbm (-10 dBm Thevenin, 5 uA) | 1.122 to 1.278 V | 1.144 V | ff | met |
+
+The two soft-start rows are on signoff/pending after three recorded attempts each (Alfrec design
+notes, Regulated output).
+
 The drawn blocks have their own configurations. `signoff run signoff/clamp.toml` and `signoff run
 signoff/multiplier.toml` ended SIGNOFF PASS in the same run: zero DRC errors, LVS matched, and the
 block rows multiplier_rail and clamp_rail_100ua met at every corner. The three planted faults are
@@ -112,6 +142,7 @@ what CI has no time for:
 | `make plots` | redraws the PNGs in doc/plots from the last `make demo`, `make test` and `make sweep` | under a minute |
 | `make sweep-width` | the diode width sweep through the L-match | about 3 minutes (not timed again) |
 | `make power-split` | the power split at tt into 50 kohm and at ss into 1 Mohm | not timed; 16 us of the front end, about 8 minutes at 30 CPU-seconds a microsecond |
+| `make idle-split` | the idle current of each block at tt, at 1.8 V with the regulator off and at 2.0 V with it on (iqblocks bench) | about 10 seconds |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | not timed |
 | `make sequences` | the step from +10 to -10 dBm at each corner and the -5 dBm charge | not timed; 180 us of the front end, about 90 minutes at 30 CPU-seconds a microsecond |
 
