@@ -111,6 +111,8 @@ MISMATCH_CURRENT = 10e-6
 # Regulated output: the logic's loads, the window of a regulated vout, and the level that tells
 # the regulator on in a sweep
 LOGIC_LOADS = ((1e-6, "1"), (5e-6, "5"))
+REGULATOR_HELD_ABOVE = 2.0
+VOUT_HOLD = 1.2
 VOUT_MIN = 1.122
 VOUT_MAX = 1.278
 VOUT_ENABLED = 0.6
@@ -874,6 +876,16 @@ def frontend_vout(path):
     return mean
 
 
+def regulator_hold(rail):
+    """Switched holds that start the regulator regulating, its soft start over, on a preset rail
+    above its on level; left to itself, the operating point can land in the soft start's current
+    limit, which then charges vout from the rail through the whole run."""
+    if rail < REGULATOR_HELD_ABOVE:
+        return ""
+    return (f"Vvout hvout 0 {VOUT_HOLD:g}\nSvout hvout vout release 0 hold\n"
+            f"Vtimer htimer 0 {rail:.6f}\nStimer htimer xfe.xreg.timer release 0 hold")
+
+
 def frontend_deck(simulator, name, point, nodes, stop):
     values = {key.upper(): f"{nodes[key]:.6f}" for key in STATE_NODES}
     logic = ""
@@ -881,7 +893,8 @@ def frontend_deck(simulator, name, point, nodes, stop):
         logic = f"Ilogic vout 0 {point['iload']:g}\nClogic vout 0 {point['cout']}"
     deck = simulator.deck("frontend.sp", name, {
         "VSOURCE": f"{source_amplitude(point['pin_dbm']):.6f}", "RLOAD": f"{point['rload']:g}",
-        "CLOAD": point["cload"], "STOP": f"{stop:.3e}", "DATA": name + ".dat", "LOGIC": logic, **values})
+        "CLOAD": point["cload"], "STOP": f"{stop:.3e}", "DATA": name + ".dat", "LOGIC": logic,
+        "REGULATOR": regulator_hold(nodes["rail"]), **values})
     simulator.run(deck)
     return os.path.join(simulator.folder, name + ".dat")
 

@@ -16,8 +16,12 @@ Cpg pg 0 20f
 .control
 set num_threads=1
 save v(rail) v(supply) i(vrail) v(pg)
-tran 100n 300u
-meas tran iq_amps avg i(vrail) from=250u to=300u
+
+* Average the last 50 us of 1 ms
+* The regulator's timer lifts toward the rail through 20 Mohm on 5 pF after the enable, so at
+* 300 us it still drew 9 nA. Ten of its time constants later it draws none.
+tran 100n 1m
+meas tran iq_amps avg i(vrail) from=950u to=1m
 let iq_na = -iq_amps*1e9
 echo "iq_na = $&iq_na"
 .endc

@@ -37,7 +37,7 @@ save v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.gate)
 + v(xfe.xref.vgate) v(vout) v(xfe.xreg.adapt) v(xfe.xreg.dmirror) v(xfe.xreg.drain)
 + v(xfe.xreg.dtail) v(xfe.xreg.en) v(xfe.xreg.enb) v(xfe.xreg.fb) v(xfe.xreg.gate) v(xfe.xreg.lag)
 + v(xfe.xreg.lagbias) v(xfe.xreg.lagsrc) v(xfe.xreg.low) v(xfe.xreg.mirror) v(xfe.xreg.sense)
-+ v(xfe.xreg.sensesrc) v(xfe.xreg.tail) v(xfe.xreg.tap) v(xfe.xreg.timer)
++ v(xfe.xreg.sensesrc) v(xfe.xreg.tail) v(xfe.xreg.tap) v(xfe.xreg.timer) v(xfe.xreg.timersrc)
 tran 137p 15u 0 34p
 rusage totcputime
 wrdata overdrive.dat v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.gate)
@@ -52,6 +52,6 @@ wrdata overdrive.dat v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(
 + v(xfe.xref.vgate) v(vout) v(xfe.xreg.adapt) v(xfe.xreg.dmirror) v(xfe.xreg.drain)
 + v(xfe.xreg.dtail) v(xfe.xreg.en) v(xfe.xreg.enb) v(xfe.xreg.fb) v(xfe.xreg.gate) v(xfe.xreg.lag)
 + v(xfe.xreg.lagbias) v(xfe.xreg.lagsrc) v(xfe.xreg.low) v(xfe.xreg.mirror) v(xfe.xreg.sense)
-+ v(xfe.xreg.sensesrc) v(xfe.xreg.tail) v(xfe.xreg.tap) v(xfe.xreg.timer)
++ v(xfe.xreg.sensesrc) v(xfe.xreg.tail) v(xfe.xreg.tap) v(xfe.xreg.timer) v(xfe.xreg.timersrc)
 .endc
 .end

@@ -43,7 +43,7 @@ save v(rail) v(rfin) v(pg) v(vout) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xcla
 + v(xfe.xref.vgate) v(xfe.xreg.adapt) v(xfe.xreg.dmirror) v(xfe.xreg.drain) v(xfe.xreg.dtail)
 + v(xfe.xreg.en) v(xfe.xreg.enb) v(xfe.xreg.fb) v(xfe.xreg.gate) v(xfe.xreg.lag)
 + v(xfe.xreg.lagbias) v(xfe.xreg.lagsrc) v(xfe.xreg.low) v(xfe.xreg.mirror) v(xfe.xreg.sense)
-+ v(xfe.xreg.sensesrc) v(xfe.xreg.tail) v(xfe.xreg.tap) v(xfe.xreg.timer)
++ v(xfe.xreg.sensesrc) v(xfe.xreg.tail) v(xfe.xreg.tap) v(xfe.xreg.timer) v(xfe.xreg.timersrc)
 tran 137p 20u 0 34p
 rusage totcputime
 
@@ -62,6 +62,6 @@ wrdata overstep.dat v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(x
 + v(xfe.xref.vgate) v(vout) v(xfe.xreg.adapt) v(xfe.xreg.dmirror) v(xfe.xreg.drain)
 + v(xfe.xreg.dtail) v(xfe.xreg.en) v(xfe.xreg.enb) v(xfe.xreg.fb) v(xfe.xreg.gate) v(xfe.xreg.lag)
 + v(xfe.xreg.lagbias) v(xfe.xreg.lagsrc) v(xfe.xreg.low) v(xfe.xreg.mirror) v(xfe.xreg.sense)
-+ v(xfe.xreg.sensesrc) v(xfe.xreg.tail) v(xfe.xreg.tap) v(xfe.xreg.timer)
++ v(xfe.xreg.sensesrc) v(xfe.xreg.tail) v(xfe.xreg.tap) v(xfe.xreg.timer) v(xfe.xreg.timersrc)
 .endc
 .end

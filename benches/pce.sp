@@ -32,7 +32,7 @@ save v(rail) v(pg) v(vout) v(xfe.vbn) v(xfe.vref) v(xfe.xcomp.first) v(xfe.xcomp
 + v(xfe.xref.kick) v(xfe.xref.vbp) v(xfe.xreg.adapt) v(xfe.xreg.dmirror) v(xfe.xreg.drain)
 + v(xfe.xreg.dtail) v(xfe.xreg.en) v(xfe.xreg.enb) v(xfe.xreg.fb) v(xfe.xreg.gate) v(xfe.xreg.lag)
 + v(xfe.xreg.lagbias) v(xfe.xreg.lagsrc) v(xfe.xreg.low) v(xfe.xreg.mirror) v(xfe.xreg.sense)
-+ v(xfe.xreg.sensesrc) v(xfe.xreg.tail) v(xfe.xreg.tap) v(xfe.xreg.timer)
++ v(xfe.xreg.sensesrc) v(xfe.xreg.tail) v(xfe.xreg.tap) v(xfe.xreg.timer) v(xfe.xreg.timersrc)
 tran 137p 8u 6.9u 34p
 wrdata pce.dat v(rail) v(pg) v(vout) v(xfe.vbn) v(xfe.vref) v(xfe.xcomp.first) v(xfe.xcomp.mirror)
 + v(xfe.xcomp.second) v(xfe.xcomp.pgslow) v(xfe.xcomp.pgbar) v(xfe.xdiv.pgb) v(xfe.xmult.a1)
@@ -40,6 +40,6 @@ wrdata pce.dat v(rail) v(pg) v(vout) v(xfe.vbn) v(xfe.vref) v(xfe.xcomp.first) v
 + v(xfe.xref.kick) v(xfe.xref.vbp) v(xfe.xreg.adapt) v(xfe.xreg.dmirror) v(xfe.xreg.drain)
 + v(xfe.xreg.dtail) v(xfe.xreg.en) v(xfe.xreg.enb) v(xfe.xreg.fb) v(xfe.xreg.gate) v(xfe.xreg.lag)
 + v(xfe.xreg.lagbias) v(xfe.xreg.lagsrc) v(xfe.xreg.low) v(xfe.xreg.mirror) v(xfe.xreg.sense)
-+ v(xfe.xreg.sensesrc) v(xfe.xreg.tail) v(xfe.xreg.tap) v(xfe.xreg.timer)
++ v(xfe.xreg.sensesrc) v(xfe.xreg.tail) v(xfe.xreg.tap) v(xfe.xreg.timer) v(xfe.xreg.timersrc)
 .endc
 .end

@@ -104,10 +104,12 @@ XRS sense vss vss rppd w=0.5u l=6100u b=0 m=1
 
 * Release the limit about 100 us after the enable
 * XRTM and XCT (20 Mohm, 5 pF) lift timer toward the rail. XMREL and XMLXS turn off near the rail
-* less 0.7 V, after the soft start at every corner. While the regulator is off, XMTR holds timer
-* down and XRTM draws about 90 nA from the rail. Hung from en instead, it held en up through the
-* inverter's drain diode when the rail fell, and the regulator did not turn off at ff.
-XRTM rail timer vss rhigh w=0.5u l=7350u b=0 m=1
+* less 0.7 V, after the soft start at every corner. XMTS cuts XRTM while XMTR holds timer down, so
+* that the timer draws nothing while the regulator is off (90 nA at 1.8 V without it). Hung from en
+* instead, XRTM held en up through the inverter's drain diode when the rail fell, and the regulator
+* did not turn off at ff.
+XMTS timersrc enb rail rail sg13_hv_pmos w=0.3u l=0.5u ng=1
+XRTM timersrc timer vss rhigh w=0.5u l=7350u b=0 m=1
 XCT timer vss cap_cmim w=58u l=58u
 XMTR timer enb vss vss sg13_hv_nmos w=0.3u l=1u ng=1
 

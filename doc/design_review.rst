@@ -232,9 +232,11 @@ plan, the locked limits and the figures of the landed front end, by hand calcula
        than 5 minutes to a CI run of 27 minutes.
      - moderate
      - The soft start, the enable window and the cycling run on regulator benches fed from a held
-       rail or a Thevenin source; the 5 uA case at -10 dBm runs from a settled rail; one ss charge
-       with a first-cut regulator was timed before sizing.
-     - The design notes' CPU table.
+       rail or a Thevenin source, and the 5 uA case at -10 dBm runs from a settled rail. One ss
+       charge with the first-cut regulator was timed before sizing (1753 CPU-s against 500 without
+       it), and the regulator was cut to 29 devices (917 CPU-s). Open: every RF run still takes
+       about 1.8 times as long, and CI no longer fits 30 minutes.
+     - The design notes' CPU table (Regulated output).
    * - V5
      - At ff vref is 4.5 % low, and a 4.5 uA step answered in 2 us on 130 pF droops 69 mV, below the
        logic's 1.08 V.
@@ -275,8 +277,10 @@ netlists, layout and waveforms.
      - moderate
      - Open. The kit's ddnwpsub diode in place of the fixed well capacitance was tried and is
        refused by the sign-off's netlist reader, and ngspice stalls on it, so the extracted wells
-       stay fixed capacitors and the item is held by a pending row. The datasheet gives the settled
-       well and PNP currents and the power lost to the substrate at +10 and -10 dBm, as estimates.
+       stay fixed capacitors and the item is held by a pending row. The stress script averages the
+       estimated well and PNP currents and the power lost to the substrate over the settled end of
+       each run, and the datasheet gives them at +10 and -10 dBm as estimates. The PNP loss at
+       +10 dBm is left out there, because its estimate exceeds what the source can deliver.
      - extract:well_diode on the open items, and the datasheet's Estimates.
    * - L3
      - The design review called clamp_p10dbm open and clampstab later work, the datasheet gave

@@ -42,6 +42,9 @@ Sa3 ha3 xfe.xmult.a3 release 0 hold
 Va4 ha4 0 @A4@
 Sa4 ha4 xfe.xmult.a4 release 0 hold
 
+* hold vout and the regulator's timer too, where the rail is above the regulator's on level
+@REGULATOR@
+
 * trapezoidal steps of 34 ps, as in the charge bench, because gear loses charge every cycle
 .options reltol=1e-3 method=trap
 

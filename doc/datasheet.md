@@ -1,8 +1,9 @@
 # Alfrec 915 MHz harvesting front end
 
 Alfrec turns a 915 MHz signal from a 50 ohm antenna into a storage rail for a low-power chip and
-tells the chip when that rail is good. At -10 dBm of available power it charges 1 Mohm || 10 pF to
-at least 2.3 V at every corner, and a shunt clamp holds the rail below 3.3 V up to +10 dBm. It is
+tells the chip when that rail is good, and a regulator supplies 1.2 V from it to the chip's logic.
+At -10 dBm of available power it charges 1 Mohm || 10 pF to at least 2.3 V at every corner, and a
+shunt clamp holds the rail below 3.3 V up to +10 dBm. It is
 built on IHP SG13G2 from HV devices only and has no supply pin: every block runs from the rail it
 makes.
 
@@ -14,12 +15,29 @@ makes.
                                      (cmim)                          |
                                        |        reference --vref--> comparator --+--> pg
                                       vss       divider ----vdiv--> (hysteresis)
+
+                                     rail ---> regulator (enable window, soft start) ---> vout (1.2 V)
+                                               biased by the reference's vref and vbn
 ```
 
 The multiplier is a four-stage Dickson pump of diode-connected HV PMOS devices, each in its own
 n-well tied to its drain, so a conducting diode sees a lowered threshold and a blocking one a raised
 threshold. The series inductor and the on-chip cmim form an L-match. The reference, divider and
-comparator draw about 0.57 uA at 2 V and drive pg high once the rail passes about 1.5 V.
+comparator drive pg high once the rail passes about 1.5 V.
+
+Each block's idle current at tt, input off, comes from the iqblocks bench (`make idle-split`), which
+feeds every block through its own sense source, at 1.8 V with the regulator off and at 2.0 V with it
+on and no load:
+
+| block | 1.8 V, regulator off (nA) | 2.0 V, regulator on (nA) |
+|---|---|---|
+| reference | 225.2 | 227.6 |
+| comparator | 200.0 | 204.6 |
+| divider | 90.4 | 100.4 |
+| clamp | 25.9 | 40.3 |
+| multiplier | 0.002 | 0.002 |
+| regulator | 84.3 | 110.8 |
+| front end | 625.8 | 683.7 |
 
 ## Integrating the front end
 
@@ -40,6 +58,7 @@ comparator draw about 0.57 uA at 2 V and drive pg high once the rail passes abou
 | rfin | input | RF input after the series inductor, at the lmatch cmim |
 | rail | output | storage rail, 0 to 3.3 V, clamped |
 | pg | output | power-good, high when the rail has passed its rising threshold |
+| vout | output | regulated 1.2 V for the chip's logic, up to 5 uA (Regulated output) |
 | vss | ground | substrate and signal ground |
 
 ### Operating conditions
@@ -52,6 +71,7 @@ comparator draw about 0.57 uA at 2 V and drive pg high once the rail passes abou
 | die temperature | 0 to 70 C |
 | load on rail | 1 Mohm || 10 pF (figures below) |
 | load on pg | 20 fF |
+| load on vout | 0 to 5 uA, 0 to 100 pF beside the regulator's own 20 pF |
 
 ### External components
 
@@ -79,7 +99,10 @@ Unless noted, every figure is from the whole sign-off run of `make test` on a cl
 26d205d, with the multiplier and clamp extracted from their layout and the other blocks as
 schematics with the kit's junction areas and estimated wire loads. The corners are tt (27 C), ss
 (0 C, resistors and capacitors wcs) and ff (70 C, resistors and capacitors bcs). Margin is given
-against the specification's limit at the worst corner.
+against the specification's limit at the worst corner. That run predates the regulator. With the
+regulator in the front end, the rail at -10 dBm and ss settles at 2.754 V in 24.85 us (charge bench
+at ss, schematic regulator), and the idle current at 2.0 V is 680.6 nA (iq bench at tt), with the
+regulator on at that rail.
 
 | row | limit | tt | ss | ff | margin | view |
 |---|---|---|---|---|---|---|
@@ -121,6 +144,66 @@ The project holds further rows of its own, in the same run:
 
 ![Rail and pg at -10 dBm, tt](plots/charge_tt.png)
 
+## Regulated output
+
+The regulator turns the rail into 1.2 V for the chip's logic. An sg13_hv_pmos pass device runs from
+the rail to vout, and an error amplifier on nanoamps, biased from the reference's vbn, holds vout at
+1.394 times vref. Its tail grows with the load, and a lag network on the pass gate keeps the output
+pole dominant from no load to 5 uA. vout carries 20 pF of its own, so the loop is stable with no
+capacitor of yours.
+
+The regulator has an enable window of its own on the rail. It turns on when the rail rises past
+1.70 to 1.88 V and off when the rail falls to 1.49 to 1.60 V (ff to ss, both following vref), at
+least 150 mV above pg's release at every corner, so pg always releases on an unloaded rail. After
+the enable a soft start charges vout on a current limit of about 2.8 uA, taken from one finger of
+the pass device and compared with vref, and a timer lifts the limit about 100 to 200 us after the
+enable. While the regulator is off, a pull-down empties vout.
+
+Hold the logic in reset until vout has passed 1.15 V and the limit has been lifted, which the
+benches model as a power-on reset that lets the logic draw its load 20 us after vout passes 1.15 V
+and at most 0.1 uA before. A load larger than the limit during the soft start holds vout low until
+the timer lifts the limit.
+
+When the input cannot carry the load, the rail falls to the off level, the regulator turns off and
+empties vout, the rail recovers to the on level and the regulator starts again. pg stays high
+through this cycling, because the off level lies above pg's release. Give the rail enough storage
+for the bursts that your logic draws: a burst of I for a time t from a rail settled at V needs
+C = I t / (V - Voff) beside what the pump supplies. At -10 dBm the rail settles at 2.3 V or more
+and the highest off level is 1.60 V, so 5 uA for 100 us needs about 0.7 nF.
+
+The figures below are from `signoff sim signoff/alfrec.toml` runs of the regulator's benches
+(regstab, regramp, regstatic, regstep, regcycle, iqreg) at each corner on the committed regulator,
+schematic, with the reference, divider and comparator beside it. The rail is held or fed from a
+Thevenin source as each row names.
+
+| row | limit | tt | ss | ff | margin |
+|---|---|---|---|---|---|
+| phase margin, 0 to 5 uA, 0 and 100 pF (reg_stability) | at least 45 deg | 51.9 deg | 49.5 deg | 48.1 deg | 3.1 deg |
+| on level, rail rising (reg_enable) | at most 2.2 V | 1.791 V | 1.877 V | 1.704 V | 0.323 V |
+| off level less pg's release (reg_off_margin) | at least 150 mV | 209.9 mV | 209.5 mV | 216.4 mV | 59.5 mV |
+| vout 20 mV above the off level, 5 uA (reg_headroom) | at least 1.122 V | 1.185 V | 1.237 V | 1.133 V | 11 mV |
+| static vout, 0 and 5 uA, rail 2.3 and 3.3 V (reg_vout_static) | 1.122 to 1.278 V | 1.191 to 1.200 V | 1.242 to 1.251 V | 1.139 to 1.148 V | 17 mV |
+| droop, 0.5 to 5 uA in 100 ns (reg_droop) | at most 40 mV | 34.2 mV | 30.0 mV | 39.8 mV | 0.2 mV |
+| overshoot, 5 to 0.5 uA (reg_overshoot) | at most 40 mV | 24.4 mV | 22.3 mV | 26.3 mV | 13.7 mV |
+| vout, rail 2.0 to 3.2 V in 50 ns (reg_line_step) | at most 1.32 V | 1.206 V | 1.263 V | 1.147 V | 57 mV |
+| soft start on 130 pF (reg_soft_time) | at most 60 us | 56.2 us | 61.5 us | 51.2 us | -1.5 us, unmet |
+| highest vout in the soft start (reg_soft_peak) | at most 1.32 V | 1.215 V | 1.251 V | 1.174 V | 69 mV |
+| current from the rail over 1 us in the soft start (reg_soft_current) | at most 3 uA | 3.35 uA | 3.18 uA | 3.59 uA | -0.59 uA, unmet |
+| vout below 0.1 V after the turn-off (reg_off_time) | at most 10 us | 7.8 us | 8.9 us | 7.2 us | 1.1 us |
+| pg through the cycling, -12 dBm Thevenin, 5 uA (reg_cycle_pg) | at least 1.0 V | 1.54 V | 1.59 V | 1.48 V | 0.48 V |
+| third enable in the same run (reg_cycle_count) | at most 1.2 ms | 0.079 ms | 0.137 ms | 0.050 ms | 1.06 ms |
+| vout, -10 dBm Thevenin, 5 uA (reg_supply_m10dbm) | 1.122 to 1.278 V | 1.190 V | 1.241 V | 1.144 V | 22 mV |
+| front end at 2.0 V with the regulator on (iq_2v0_regulator) | at most 700 nA | 684.1 nA | | | 15.9 nA |
+
+The two soft-start rows are missed by a few per cent and stay on the open items after three
+recorded attempts each (Alfrec design notes, Regulated output). A limit on vref over a precision
+poly resistor moves by -5 % to +6 % over the corners, while the two rows leave it about 8 % either
+side of its centre. The rows that run the whole front end (regload, the ripple of the settled
+-10 dBm charge, vout in the +10 dBm step and after the release) and the mismatch rows come from the
+sign-off run.
+
+![vout against the rail through the enable window, tt](plots/vout_vs_rail.png)
+
 ## Error budget
 
 At tt, -10 dBm into 50 kohm || 10 pF, the available 100 uW split as below (`make power-split`,
@@ -157,6 +240,17 @@ At +10 dBm the first stage's well is forward biased by about 1 V, and the estima
 milliamps flow into the substrate there. The substrate ring around the first stage collects that
 current, and its latch-up risk next to N+ on vss is not simulated.
 
+Averaged over the settled end of each run, in `signoff sim` runs of the pce bench (-10 dBm into 50
+kohm, 7 to 8 us) and of the overdrive bench (+10 dBm into 1 Mohm, 13 to 15 us) at tt, the diodes'
+wells pass 0.18 uA into the substrate at -10 dBm and 212 uA at +10 dBm, almost all of it from the
+first stage's well. The power lost to the substrate is taken as each well current times its
+substrate-to-well voltage, plus each PNP collector current times its emitter-to-substrate voltage.
+At -10 dBm it is 0.1 uW, about 0.1 % of the 100 uW available. At +10 dBm the wells alone take
+0.2 mW, 2 % of the 10 mW available. The PNP estimate there exceeds the power that the source can
+deliver, because it leaves out the high-injection knee and saturation, so no PNP loss is given at
++10 dBm. The benches print these averages at every corner (sub_well_ua_avg, sub_pnp_ua_avg and
+sub_power_uw_avg).
+
 The threshold noise of power-good is an estimate from .noise at a static balance point, because
 ngspice devices are silent in transient (`make noise`, rail held at 1.5 V, integrated from 1 Hz to
 1 GHz). Referred to the rail, the rising threshold moves by 1.12 mV rms at tt, 1.07 at ss and 1.20
@@ -188,9 +282,9 @@ transistor points.
 
 These are model figures (`make sweep`). Against the extracted core the model is within 1 % at -10
 dBm into 1 Mohm and into 50 kohm, within 9 % at -20 dBm into 1 Mohm, and within 0.1 % of
-the pce bench's 11.73 % at tt. At -14 dBm it reads 4 % below the charge bench at tt, 14 % below at
-ff and 28 % above at ss (1.217, 1.340 and 1.357 V against 1.267, 1.565 and 1.058 V); that gap is
-not explained yet, so read the model between -18 and -12 dBm as a guide within about 30 %. The
+the pce bench's 11.73 % at tt. At -14 dBm it reads 2.6 % above the charge bench at tt, 2.6 % above
+at ss and 1.9 % above at ff (1.300, 1.086 and 1.595 V against 1.267, 1.058 and 1.565 V, `make model`
+and `make sweep`). The
 sensitivity for a 1.8 V rail into 1 Mohm is -12.8 dBm at tt, -13.1 dBm at ss and -13.0 dBm at ff
 (`make model`).
 
@@ -198,9 +292,9 @@ sensitivity for a 1.8 V rail into 1 Mohm is -12.8 dBm at tt, -13.1 dBm at ss and
 
 At ss and 0 C, over 10,000 drawn parts (`make pg-yield`, the model's rail with the diodes'
 spread, and the rising and falling thresholds fitted to 40 mismatch samples), pg asserts and stays
-asserted in no part up to -14 dBm, in 4.5 % at -13.75 dBm, 99.97 % at -13.5 dBm and in every part
-from -13.25 dBm up. Because the model reads 28 % above the charge bench at -14 dBm at ss, plan on
-at least -12 dBm of available power for a reliable pg at the slow corner.
+asserted in no part up to -13.25 dBm, in 4.9 % at -13 dBm, 99.3 % at -12.75 dBm and in every part
+from -12.5 dBm up. The model reads 2.6 % above the charge bench at -14 dBm at ss, so plan on at
+least -12 dBm of available power for a reliable pg at the slow corner.
 
 ![Power-good thresholds over mismatch](plots/pg_histogram.png)
 

@@ -524,10 +524,13 @@ model from -20 to +10 dBm, the rail into 1 Mohm and the efficiency into 50 kohm:
 | +10 | 2.918 | 1.68 | 3.121 | 1.93 | 2.699 | 1.44 |
 
 Against the extracted core: into 50 kohm at tt the model gives 11.76 % at -10 dBm and 15.67 % at -8
-dBm, against 11.73 and 16.40 % from the pce bench. At -14 dBm into 1 Mohm it reads 1.217, 1.357
-and 1.340 V against 1.267, 1.058 and 1.565 V from the charge bench at tt, ss and ff: 4 % low, 28 %
-high and 14 % low. The charge bench's -14 dBm rail at ss still climbed 0.23 mV/us at the end of its
-36 us, inside its end-window test, which does not account for 0.3 V. That gap is not explained. At
+dBm, against 11.73 and 16.40 % from the pce bench. At -14 dBm into 1 Mohm it reads 1.300, 1.086
+and 1.595 V against 1.267, 1.058 and 1.565 V from the charge bench at tt, ss and ff, 2.6, 2.6 and
+1.9 % high (`make model` and `make sweep` on the committed model). It read 1.217, 1.357 and 1.340 V
+before, 28 % high at ss. The cause was the block runs into 1 Mohm: they lasted 0.7 us, while the
+rail's 10 pF with the pump makes a mode of 4 to 6 us, so a run read back its preset rail and still
+passed the halves test. Those points are now judged as slow runs from recorded states, as the
+points near turn-on are. At
 +10 dBm the model is within 0.4 % of the settled rail of the overdrive runs (2.923, 3.127 and 2.709
 V), and at -5 dBm within 0.4 % of the clamp's harvester steps above (2.699, 2.920 and 2.449 V).
 Efficiency peaks near -4 to -3 dBm, where the rail into 50 kohm reaches the clamp's onset.
@@ -542,15 +545,15 @@ pg_dip_m10dbm, stays above the falling one.
 
 | input (dBm) | model rail (V) | parts whose pg asserts and stays asserted (%) |
 |---|---|---|
-| -16 to -14 | 0.570 to 1.357 | 0 |
-| -13.75 | 1.497 | 4.52 |
-| -13.5 | 1.657 | 99.97 |
-| -13.25 to -10 | 1.762 to 2.759 | 100 |
+| -16 to -13.25 | 0.476 to 1.384 | 0 |
+| -13 | 1.498 | 4.87 |
+| -12.75 | 1.625 | 99.31 |
+| -12.5 to -10 | 1.748 to 2.748 | 100 |
 
 The rail's own spread from the diodes is about 1 mV, against 31 mV in the threshold, so the yield
-edge is the threshold's spread on the slope of the rail (about 0.6 V/dB there). Because the model
-reads 28 % above the charge bench at -14 dBm at ss, the edge is likely higher in input than given;
-the datasheet plans on -12 dBm.
+edge is the threshold's spread on the slope of the rail (about 0.5 V/dB there). The table is from
+`make pg-yield` on the corrected model; with the model's old 28 % error at -14 dBm the edge sat
+0.75 dB lower. The datasheet plans on -12 dBm.
 
 ### Threshold noise
 
@@ -574,6 +577,63 @@ sensitivity of -6.7 dBm, so model_rail_m10dbm and model_sensitivity fail. That a
 with the model's rail at 0.091 to 1.072 V (0.091 V at ss). A first attempt at this fault left the rfin bridge to the fourth coupling
 cmim out of the drawn multiplier. LVS then failed, so `make extract` wrote no netlist and no row
 could run, which is no catch.
+
+## Regulated output
+
+### CPU time of a charge with the regulator
+
+One -10 dBm charge at ss (30 us, the charge bench, one thread, `signoff sim signoff/alfrec.toml
+charge --corner ss --at pin_dbm=-10`, two or three runs sharing the machine) was timed before the
+regulator was sized, on copies of the tree that differ only in the regulator:
+
+| front end | regulator | CPU (s) | wall (min) |
+|---|---|---|---|
+| without the regulator | | 500 | 8.4 |
+| with the first cut | 67 MOS, 23 resistors, 46 cmim | 1753 | 29.6 |
+| with a first lean cell | 29 MOS | 902 | 16.5 |
+| with the committed regulator | 29 MOS, 8 resistors, 10 cmim | 917 | 15.4 |
+
+The cost follows the number of MOS devices: the front end's own 40 MOS take about 12 CPU-s a
+microsecond at ss, and each added device about 0.3 CPU-s a microsecond, whether it switches or not.
+The resistors and cmim add under a tenth of that (2 us runs with ideal resistors and capacitors in
+the regulator took 62.4 s against 66.8 s). Every RF run of the front end therefore takes about 1.8
+times as long as before the regulator, and CI, 27.3 minutes at 26d205d, cannot stay within 30
+minutes with the RF benches as they are. Starting the overstep run and the -14 dBm charge from
+recorded settled states, as the model's runs do, would save about a third of their simulated time;
+that is not done yet.
+
+### Design
+
+The enable comparator is a five-transistor stage on the rail divider's tap against vref, with a
+switched leg for the hysteresis and capacitors that keep the tap's ratio on a fast rail. Its tail
+runs at about 38 nA so that the regulator starts within 3 us of the rail passing the on level.
+
+The error amplifier drives the pass gate directly. Its tail grows with the load through a copy of
+the pass current, and a lag network (XCL to a diode whose bias follows the load through a 13 us
+filter) puts a pole and a zero on the gate that move with the load, so the output pole stays
+dominant from no load to 5 uA and from 20 to 120 pF. XMLX limits the lag diode's current, so a load
+step does not have to discharge XCL first; it took the droop at ff from 66 to 40 mV.
+
+The soft start limits the pass current instead of ramping the reference. One finger of the ten-finger
+pass device feeds a precision poly resistor, and a second input of the error amplifier regulates
+the larger of fb and that sense voltage against vref. A timer of 20 Mohm and 5 pF then cuts the
+sense and lets the lag diode go. The limit's accuracy is that of vref over a poly resistor, -5 % at
+ss and +6 % at ff, which leaves both soft-start rows a few per cent short (Records of attempts
+below).
+
+The own capacitance is 20 pF. With 30 pF the regulator's charge at enable, taken at the current
+limit from the -10 dBm pump while the rail was still rising, held the rail below its settled value
+past 30 us at ss, and settle_m10dbm had no figure. With 20 pF, a faster enable and the on level at
+1.70 to 1.88 V, the charge at ss settled at 2.754 V in 24.85 us (charge bench at ss, -10 dBm).
+
+### Records of attempts: reg_soft_time and reg_soft_current
+
+Each row has three recorded attempts (reg_soft_time, attempts 1 to 3, and reg_soft_current,
+attempts 1 to 3). The soft start must put 146 pC on 130 pF within 60 us, an
+average of at least 2.43 uA (2.56 uA at ss, whose cmim is 10 % larger), while the rail gives at most
+3 uA over any microsecond, of which the sense takes a tenth and the bias about 0.1 uA. That leaves
+the limit about 8 % either side of its centre, and the limit moves by 11 % over the corners. The
+best figures are 61.5 us at ss and 3.03 uA at ss.
 
 ## CPU time of the RF benches
 
@@ -659,6 +719,12 @@ Each entry gives what was seen, its cause and the fix.
 | reference | At ss, 0 C with the rail ramped to 3.3 V in 10 us (wcs passives), vref overshot 8 % and came within 5 % only at a 1.303 V rail. With that fixed, 2 of 20 mismatch samples there still overshot, worst 1.285 V. | Both kicks release through a capacitor's current, which grows with the ramp's slope. MDF and MD at l = 4 um emptied bump and kick only once vref had reached its final value, so the core ran flat out until then. | MDF and MD at l = 1.5 um. The crossing's 20 samples (the sign-off's sample decks run with the rail ramped to 3.3 V) then start by 0.932 V. The ss 1.8 V start-up rose (ref_startup_mc at 10 us: 1.087 to 1.179 V), because an earlier release leaves vbn short at low headroom. |
 | clamp | With the hold released at 2.0 to 2.2 V and 2.4 pF of coupling, -10 dBm at ff overshot to 2.64 V and crept down at 3 mV/us (t_settle 37.2 us). | The gate started well below its DC curve and the coupling was larger than the DC slope. | The earlier release and XCC cut to 1.6 pF. ff then settles in 6.7 us. |
 | measurements | The first substrate estimate gave 55 A of well current at -1.03 V (overstep, ss). | An ideal diode law far into forward bias. | The estimate now solves the kit junction's law behind its series resistance (rs of dsub_mod and dsubedge0_mod, re of pnpMPA_mod). |
+| regulator | With 30 pF of its own, the -10 dBm charge at ss gave no vrail: the rail still fell at 6 to 10 mV/us at 30 us. | The regulator charged its own capacitance at the current limit from 15 us on, when the pump had no current to spare, and the rail recovered only after 30 us. | 20 pF of own capacitance, the enable comparator at 38 nA and the on level lowered to 1.70 to 1.88 V, so the charge runs from about 8 us while the rail still rises. The rail settled at 2.754 V in 24.85 us at ss. |
+| regulator | The regulator drew 4 uA from the rail for about 2 us after it turned off. | The vout pull-down switched on with enb while the pass gate was still low, because en lagged enb through the starved inverter. | The inverter's NMOS is short, so en falls, and the pass turns off, as enb rises past the pull-down's threshold. |
+| regulator | Adding the lag diode's current limit (XMLX) put 7 uA into vout for 3 us at the enable. | At the enable the amplifier's mirror idles at the rail, so XMLX was off, the lag node fell freely and the gate ran past the current limit. | XMLXS ties the lag diode to the rail until the timer releases the limit. |
+| regstab bench | The operating point landed in the soft start's current-limited state, with vout near 0.5 V, or found none at ss with 5 uA. | The timer, the enable's hysteresis and the reference's start-up each give the solver a second state, and an ideal 5 uA source drives vout below vss while it searches. | Node values of the released state, optran (1 ms of power-up when the plain search fails), and the logic's load held off below 0.8 V as in the other benches. All 18 points converge. |
+| regulator | The phase margin at ff with no load and no capacitor beyond the regulator's own read 23 degrees at reltol 1e-4 and 59 degrees at 1e-3. | With no load the copy of the pass current is tens of picoamps, so the lag diode's bias, and with it the zero, was set by leakage. | XMLF0, the lag diode's fixed bias from vbn, doubled: 48 to 74 degrees over all 18 points. |
+| regulator | With the timer's resistor hung from en, the regulator did not turn off at ff when the rail fell from 3.3 to 1.2 V. | The timer's 5 pF discharged through the resistor into en and held en up through the inverter's drain diode, and en held the tap up through XCX. | The resistor hangs from the rail. It draws about 90 nA while the regulator is off. |
 | charge bench | A charge run at ss took 23 CPU-minutes, and a looser tolerance moved the rail by 20 % or more. | Gear integration loses charge every RF cycle, and the error builds up over the charge. | Trapezoidal integration, reltol 1e-3 and a 34 ps largest step (run-time table above). |
 | pce bench | The first product pce run gave 9.4 % where the sweep gave 12.2 % for the same diodes. | The multiplier's 20 fF rfin wire load detuned the match designed without it. | The series inductor went from 66 nH to 59 nH (11.9 % in a scratch L sweep of 58 to 67 nH), and the run was lengthened to 8 us so that its window is settled. |
 | clamp | The -5 dBm charge crept from 2.90 V at 2 us to 2.645 V at 45 us, and overdrive ended still rising 16 mV/us. | A 2000 um shunt's gate moved by a stack at tens of nanoamps. | A 500 um shunt, a stronger stack and pull-down, and no figure from a run whose end still moves. |

@@ -10,7 +10,7 @@ capacitance became 110 pF, so the soft start still charges 130 pF.
 110 pF beside the regulator's own 20 pF.
 
 ## Figure
-3.37 uA at tt, 3.19 uA at ss and 3.61 uA at ff, against 3 uA. Before: 3.06, 3.03 and 3.17 uA
+3.35 uA at tt, 3.18 uA at ss and 3.59 uA at ff, against 3 uA. Before: 3.06, 3.03 and 3.17 uA
 (attempt 2). The best figure over the three attempts is 3.03 uA at ss (attempt 2); the design
 keeps this attempt, because it meets the locked settling row at -10 dBm and is closer to the time
 row.

@@ -11,8 +11,8 @@ charges 130 pF.
 110 pF beside the regulator's own 20 pF.
 
 ## Figure
-56.3 us at tt, 61.6 us at ss and 51.3 us at ff, against 60 us. Before: 67.0, 74.0 and 60.3 us
-(attempt 2). The best figure is 61.6 us at ss.
+56.2 us at tt, 61.5 us at ss and 51.2 us at ff, against 60 us. Before: 67.0, 74.0 and 60.3 us
+(attempt 2). The best figure is 61.5 us at ss.
 
 ## Why it fell short
 A constant current must average at least 2.43 uA to put 146 pC on 130 pF in 60 us (2.56 uA at ss,
