@@ -112,7 +112,6 @@ MISMATCH_CURRENT = 10e-6
 # the regulator on in a sweep
 LOGIC_LOADS = ((1e-6, "1"), (5e-6, "5"))
 REGULATOR_HELD_ABOVE = 2.0
-VOUT_HOLD = 1.2
 VOUT_MIN = 1.122
 VOUT_MAX = 1.278
 VOUT_ENABLED = 0.6
@@ -131,7 +130,7 @@ FRONTEND_POINTS = (
     {"figure": "err_pct", "label": "m10dbm", "pin_dbm": -10.0, "rload": 1e6, "cload": "10p",
      "stop": 3.5e-6, "record_stop": 8e-6, "record_tries": 4, "ripple": True},
     {"figure": "err_50k_pct", "label": "50k", "pin_dbm": -10.0, "rload": 50e3, "cload": "10p",
-     "stop": 2.5e-6, "record_stop": 6e-6, "record_tries": 4},
+     "stop": 2.5e-6, "record_stop": 8e-6, "record_tries": 4},
 )
 
 # -10 dBm into 1 Mohm with the logic drawing 5 uA from vout beside its 100 pF (regload bench)
@@ -877,13 +876,14 @@ def frontend_vout(path):
 
 
 def regulator_hold(rail):
-    """Switched holds that start the regulator regulating, its soft start over, on a preset rail
-    above its on level; left to itself, the operating point can land in the soft start's current
-    limit, which then charges vout from the rail through the whole run."""
+    """A switched hold on the regulator's timer, so that on a preset rail above its on level the
+    operating point starts it with its soft start over; left to itself, the operating point can
+    land in the soft start's current limit, which then charges vout from the rail through the
+    whole run. vout is left to the operating point: held 45 mV below its regulated level at ss,
+    it sent the loop to full drive and vout to 1.7 V at the release."""
     if rail < REGULATOR_HELD_ABOVE:
         return ""
-    return (f"Vvout hvout 0 {VOUT_HOLD:g}\nSvout hvout vout release 0 hold\n"
-            f"Vtimer htimer 0 {rail:.6f}\nStimer htimer xfe.xreg.timer release 0 hold")
+    return f"Vtimer htimer 0 {rail:.6f}\nStimer htimer xfe.xreg.timer release 0 hold"
 
 
 def frontend_deck(simulator, name, point, nodes, stop):

@@ -3,11 +3,31 @@
 import argparse
 import sys
 
+import numpy as np
+
 from alfrec import charge, waveform
 from alfrec.waveform import MeasurementError, figure, note, progress
 
 CYCLES = 10
+VOUT_OFF_DELAY = 10e-6
 PG_RAIL_MIN = 0.9
+
+
+def vout_after_off(time, rail, enable, vout, rf_off):
+    """vout a fixed time after the regulator's enable falls through half the rail, once the RF is
+    gone; a run that ends sooner gives no figure."""
+    after = time > rf_off
+    falling = np.flatnonzero(after[1:] & (enable[:-1] >= rail[:-1] / 2) & (enable[1:] < rail[1:] / 2))
+    if not len(falling):
+        note("no vout_off, the regulator does not turn off after the RF goes away")
+        return
+    turn_off = float(time[falling[0] + 1])
+    progress(f"regulator off at {turn_off * 1e6:.4f} us, rail {waveform.interpolate(time, rail, turn_off):.4f} V")
+    instant = turn_off + VOUT_OFF_DELAY
+    if instant > time[-1]:
+        raise MeasurementError(f"the run ends at {time[-1] * 1e6:.4f} us, before the regulator's turn-off "
+                               f"at {turn_off * 1e6:.4f} us plus {VOUT_OFF_DELAY * 1e6:g} us")
+    figure("vout_off", waveform.interpolate(time, vout, instant))
 
 
 def main(argv=None):
@@ -23,13 +43,15 @@ def main(argv=None):
                         help="instant the RF comes back, in s (a dropout)")
     parser.add_argument("--freq", type=float, default=915e6, help="RF frequency in Hz")
     parser.add_argument("--vout", action="store_true",
-                        help="also give the regulated output at the release, from v(vout)")
+                        help="also give the regulated output at the release, and 10 us after the "
+                             "regulator turns off, from v(vout) and v(xfe.xreg.en)")
     args = parser.parse_args(argv)
     if args.rf_on is not None and args.rf_on <= args.rf_off:
         raise MeasurementError("the RF must come back after it goes away")
 
     # read and check that the run outlasts the dropout
-    wave = waveform.read(args.data, ["v(rail)", "v(pg)"] + (["v(vout)"] if args.vout else []))
+    wave = waveform.read(args.data, ["v(rail)", "v(pg)"]
+                         + (["v(vout)", "v(xfe.xreg.en)"] if args.vout else []))
     last_event = args.rf_off if args.rf_on is None else args.rf_on
     wave.require_until(last_event + charge.DIP_WINDOW, "the rail after the RF changes")
     time, rail, pg = wave.time, wave["v(rail)"], wave["v(pg)"]
@@ -60,6 +82,7 @@ def main(argv=None):
     figure("vrelease", vrelease)
     if args.vout:
         figure("vout_release", waveform.interpolate(time, wave["v(vout)"], release_instant))
+        vout_after_off(time, rail, wave["v(xfe.xreg.en)"], wave["v(vout)"], args.rf_off)
     if args.rf_on is None:
         return 0
 

@@ -1,4 +1,7 @@
 * Alfrec power-good release on a decaying rail
+
+* pg_release_decay holds pg's release at a rail of 1.2 V or more, and reg_vout_release holds vout
+* below 0.1 V 10 us after the regulator turns off.
 .include $ROOT/cells/frontend.spice
 .include $ROOT/benches/models/inductor_q40.spice
 
@@ -32,9 +35,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(rail) v(pg) v(vout)
-tran 137p 14u
-linearize v(rail) v(pg) v(vout)
-wrdata decay.dat v(rail) v(pg) v(vout)
+save v(rail) v(pg) v(vout) v(xfe.xreg.en)
+
+* Run past the regulator's turn-off by the 10 us in which vout must be emptied
+tran 137p 26u
+linearize v(rail) v(pg) v(vout) v(xfe.xreg.en)
+wrdata decay.dat v(rail) v(pg) v(vout) v(xfe.xreg.en)
 .endc
 .end

@@ -2,13 +2,13 @@
 .subckt regulator rail vss vref vbn vout
 
 * Divide the rail for the enable window
-* XMSW shorts XRB while the regulator is off, so the tap is 0.486 of a rising rail and 0.540 of
-* a falling one. The on level is 1.84 to 2.03 V and the off level 1.58 to 1.68 V over the corners,
-* both following vref. The on level sits low so that the soft start runs while the -10 dBm pump
-* still has current to spare and is over by 25 us at ss.
+* XMSW shorts XRB while the regulator is off, so the tap is 0.515 of a rising rail and 0.540 of
+* a falling one. The on level is about 1.6 to 1.8 V and the off level 1.5 to 1.6 V over the
+* corners, both following vref. The on level sits low so that the soft start runs while the
+* -10 dBm pump still has current to spare and is over by 25 us at ss.
 XRT rail tap vss rhigh w=0.5u l=12883u b=0 m=1
-XRM tap low vss rhigh w=0.5u l=12191u b=0 m=1
-XRB low vss vss rhigh w=0.5u l=2926u b=0 m=1
+XRM tap low vss rhigh w=0.5u l=13702u b=0 m=1
+XRB low vss vss rhigh w=0.5u l=1415u b=0 m=1
 XMSW low enb vss vss sg13_hv_nmos w=1u l=1u ng=1
 
 * Speed up the tap
@@ -16,8 +16,8 @@ XMSW low enb vss vss sg13_hv_nmos w=1u l=1u ng=1
 * microseconds. XCU and XCLO set the same ratio on capacitance, and XCX adds the hysteresis step
 * when en switches.
 XCU rail tap cap_cmim w=47u l=47u
-XCLO tap vss cap_cmim w=45.7u l=45.7u
-XCX tap en cap_cmim w=15.6u l=15.6u
+XCLO tap vss cap_cmim w=44.3u l=44.3u
+XCX tap en cap_cmim w=10.3u l=10.3u
 
 * Compare the tap with vref, enb high while the tap is below
 * XDT runs at about 38 nA, so enb falls within 3 us of the rail passing the on level.
@@ -100,7 +100,7 @@ XMLXS lagsrc timer rail rail sg13_hv_pmos w=0.5u l=0.5u ng=1
 * sense at the release, so it costs nothing afterwards.
 XMREL sensesrc timer rail rail sg13_hv_pmos w=1u l=0.5u ng=1
 XMS3 sense gate sensesrc rail sg13_hv_pmos w=0.4u l=1u ng=1
-XRS sense vss vss rppd w=0.5u l=6100u b=0 m=1
+XRS sense vss vss rppd w=0.5u l=5800u b=0 m=1
 
 * Release the limit about 100 us after the enable
 * XRTM and XCT (20 Mohm, 5 pF) lift timer toward the rail. XMREL and XMLXS turn off near the rail

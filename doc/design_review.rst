@@ -210,8 +210,8 @@ plan, the locked limits and the figures of the landed front end, by hand calcula
      - The logic holds itself in reset until vout is in regulation, and the soft start is
        specified on 130 pF with the logic in reset.
      - The regstatic bench's soft start on 100 pF beside the regulator's own capacitance, rows
-       reg_soft_time, reg_soft_peak and reg_soft_current. reg_soft_time and reg_soft_current are
-       missed by a few per cent and stay on the open items with their records of attempts.
+       reg_soft_time, reg_soft_peak and reg_soft_current. reg_soft_current is missed at every
+       corner (3.71 uA at ff) and stays on the open items with its records of attempts.
    * - V2
      - Enabled on pg, whose hysteresis is 150 mV, a 5 uA load at -12 dBm pulls the rail from 1.49 V
        to 1.16 V, pg releases and the cycle repeats.
@@ -234,7 +234,7 @@ plan, the locked limits and the figures of the landed front end, by hand calcula
      - The soft start, the enable window and the cycling run on regulator benches fed from a held
        rail or a Thevenin source, and the 5 uA case at -10 dBm runs from a settled rail. One ss
        charge with the first-cut regulator was timed before sizing (1753 CPU-s against 500 without
-       it), and the regulator was cut to 29 devices (917 CPU-s). Open: every RF run still takes
+       it), and the regulator was cut to 30 devices (976 CPU-s). Open: every RF run still takes
        about 1.8 times as long, and CI no longer fits 30 minutes.
      - The design notes' CPU table (Regulated output).
    * - V5

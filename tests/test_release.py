@@ -38,15 +38,32 @@ def test_decay_gives_the_rail_at_release(wrdata, measure):
     assert set(figures) == {"vrelease"}
 
 
-def test_decay_gives_vout_at_release(wrdata, measure):
-    # the regulator turns off at 1.7 V and empties vout in 1 us
+def regulated(time, rail, off_level=1.7, tau=2e-6):
+    """vout and the regulator's enable: on above off_level, then vout emptied with tau."""
+    off = release_instant(off_level)
+    enable = np.where(rail > off_level, rail, 0.0)
+    vout = np.where(rail > off_level, 1.2, 1.2 * np.exp(-(time - off) / tau))
+    return {"v(vout)": vout, "v(xfe.xreg.en)": enable}
+
+
+def test_decay_gives_vout_at_release_and_after_the_turn_off(wrdata, measure):
+    time = sampled(25e-6)
+    rail = decaying_rail(time)
+    path = wrdata(time, {"v(rail)": rail, "v(pg)": pg_of(time, rail, rail > 1.3),
+                         **regulated(time, rail)})
+    figures, _ = measure(release, [path, "--rf-off", RF_OFF, "--freq", FREQ, "--vout"])
+    gap = release_instant(1.3) - release_instant(1.7)
+    assert figures["vout_release"] == pytest.approx(1.2 * np.exp(-gap / 2e-6), abs=1e-3)
+    assert figures["vout_off"] == pytest.approx(1.2 * np.exp(-5), abs=2e-3)
+
+
+def test_short_run_after_the_turn_off_fails(wrdata, measure):
     time = sampled(15e-6)
     rail = decaying_rail(time)
-    vout = np.where(rail > 1.7, 1.2, 1.2 * np.exp(-(time - release_instant(1.7)) / 0.2e-6))
-    path = wrdata(time, {"v(rail)": rail, "v(pg)": pg_of(time, rail, rail > 1.3), "v(vout)": vout})
-    figures, _ = measure(release, [path, "--rf-off", RF_OFF, "--freq", FREQ, "--vout"])
-    expected = 1.2 * np.exp(-(release_instant(1.3) - release_instant(1.7)) / 0.2e-6)
-    assert figures["vout_release"] == pytest.approx(expected, abs=1e-3)
+    path = wrdata(time, {"v(rail)": rail, "v(pg)": pg_of(time, rail, rail > 1.3),
+                         **regulated(time, rail)})
+    with pytest.raises(MeasurementError):
+        measure(release, [path, "--rf-off", RF_OFF, "--freq", FREQ, "--vout"])
 
 
 def test_vout_missing_fails(wrdata, measure):

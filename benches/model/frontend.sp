@@ -42,7 +42,7 @@ Sa3 ha3 xfe.xmult.a3 release 0 hold
 Va4 ha4 0 @A4@
 Sa4 ha4 xfe.xmult.a4 release 0 hold
 
-* hold vout and the regulator's timer too, where the rail is above the regulator's on level
+* hold the regulator's timer too, where the rail is above the regulator's on level
 @REGULATOR@
 
 * trapezoidal steps of 34 ps, as in the charge bench, because gear loses charge every cycle
@@ -55,6 +55,10 @@ set wr_vecnames
 option numdgt=7
 save v(rail) v(pg) v(vout) v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1)
 + v(xfe.xmult.b2) v(xfe.xmult.b3)
+* Solve the starting point by 1 ms of the held circuit without RF
+* The plain operating point left the regulator's pass fully on, with vout at 1.9 V at tt, and the
+* rail fell from its preset in every run.
+optran 1 0 0 1u 1m 0
 tran 137p @STOP@ 0 34p
 linearize v(rail) v(pg) v(vout) v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1)
 + v(xfe.xmult.b2) v(xfe.xmult.b3)

@@ -32,7 +32,7 @@ junctions added (`make extract`). The reference, divider, comparator and L-match
 with the kit's junction areas and estimated wire loads. The model rows compare the rail model with
 the extracted core (Alfrec datasheet, Rail model). The worst corner is given. That run predates the
 regulator. With the regulator in the front end, the rail at -10 dBm and ss settles at 2.754 V in
-24.85 us (charge bench at ss, `signoff sim signoff/alfrec.toml charge --corner ss --at
+24.54 us (charge bench at ss, `signoff sim signoff/alfrec.toml charge --corner ss --at
 pin_dbm=-10`, schematic regulator), because the regulator charges its own 20 pF after its enable,
 and the idle current at 2.0 V is 680.6 nA (iq bench at tt), with the regulator on at that rail.
 
@@ -83,23 +83,23 @@ whole front end come from the sign-off run.
 | row | limit | figure | worst corner | status |
 |---|---|---|---|---|
 | reg_stability (loads 0, 0.5 and 5 uA, 0 and 100 pF) | at least 45 deg | 48.1 deg | ff, 5 uA, own 20 pF only | met |
-| reg_enable | at most 2.2 V | 1.877 V (1.704 V at ff) | ss | met |
-| reg_off_margin | at least 150 mV | 209.5 mV | ss | met |
+| reg_enable | at most 2.2 V | 1.775 V (1.609 V at ff) | ss | met |
+| reg_off_margin | at least 150 mV | 208.8 mV | tt | met |
 | reg_headroom (20 mV above the off level, 5 uA) | at least 1.122 V | 1.133 V | ff | met |
 | reg_vout_static (0 and 5 uA, rail 2.3 and 3.3 V) | 1.122 to 1.278 V | 1.139 to 1.251 V | ff, ss | met |
 | reg_droop (0.5 to 5 uA in 100 ns) | at most 40 mV | 39.8 mV | ff | met |
 | reg_overshoot | at most 40 mV | 26.3 mV | ff | met |
 | reg_line_step (2.0 to 3.2 V in 50 ns) | at most 1.32 V | 1.263 V | ss | met |
-| reg_soft_time (130 pF) | at most 60 us | 61.5 us (56.2 us at tt) | ss | open |
+| reg_soft_time (130 pF) | at most 60 us | 59.0 us | ss | met |
 | reg_soft_peak | at most 1.32 V | 1.251 V | ss | met |
-| reg_soft_current | at most 3 uA | 3.59 uA (3.18 uA at ss) | ff | open |
-| reg_off_time | at most 10 us | 8.88 us | ss | met |
-| reg_cycle_pg (-12 dBm Thevenin, 5 uA) | at least 1.0 V | 1.484 V | ff | met |
-| reg_cycle_count (third enable) | at most 1.2 ms | 0.137 ms | ss | met |
+| reg_soft_current | at most 3 uA | 3.71 uA (3.30 uA at ss) | ff | open |
+| reg_off_time | at most 10 us | 8.95 us | ss | met |
+| reg_cycle_pg (-12 dBm Thevenin, 5 uA) | at least 1.0 V | 1.456 V | ff | met |
+| reg_cycle_count (third enable) | at most 1.2 ms | 0.048 ms | ss | met |
 | reg_supply_m10dbm (-10 dBm Thevenin, 5 uA) | 1.122 to 1.278 V | 1.144 V | ff | met |
 | iq_2v0_regulator (front end at 2.0 V, regulator on) | at most 700 nA | 684.1 nA | tt | met |
 
-The two soft-start rows are on signoff/pending after three recorded attempts each (Alfrec design
+The soft start's current row is on signoff/pending after its recorded attempts (Alfrec design
 notes, Regulated output).
 
 The drawn blocks have their own configurations. `signoff run signoff/clamp.toml` and `signoff run

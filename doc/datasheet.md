@@ -100,7 +100,7 @@ Unless noted, every figure is from the whole sign-off run of `make test` on a cl
 schematics with the kit's junction areas and estimated wire loads. The corners are tt (27 C), ss
 (0 C, resistors and capacitors wcs) and ff (70 C, resistors and capacitors bcs). Margin is given
 against the specification's limit at the worst corner. That run predates the regulator. With the
-regulator in the front end, the rail at -10 dBm and ss settles at 2.754 V in 24.85 us (charge bench
+regulator in the front end, the rail at -10 dBm and ss settles at 2.754 V in 24.54 us (charge bench
 at ss, schematic regulator), and the idle current at 2.0 V is 680.6 nA (iq bench at tt), with the
 regulator on at that rail.
 
@@ -153,7 +153,7 @@ pole dominant from no load to 5 uA. vout carries 20 pF of its own, so the loop i
 capacitor of yours.
 
 The regulator has an enable window of its own on the rail. It turns on when the rail rises past
-1.70 to 1.88 V and off when the rail falls to 1.49 to 1.60 V (ff to ss, both following vref), at
+1.61 to 1.78 V and off when the rail falls to 1.49 to 1.60 V (ff to ss, both following vref), at
 least 150 mV above pg's release at every corner, so pg always releases on an unloaded rail. After
 the enable a soft start charges vout on a current limit of about 2.8 uA, taken from one finger of
 the pass device and compared with vref, and a timer lifts the limit about 100 to 200 us after the
@@ -179,26 +179,26 @@ Thevenin source as each row names.
 | row | limit | tt | ss | ff | margin |
 |---|---|---|---|---|---|
 | phase margin, 0 to 5 uA, 0 and 100 pF (reg_stability) | at least 45 deg | 51.9 deg | 49.5 deg | 48.1 deg | 3.1 deg |
-| on level, rail rising (reg_enable) | at most 2.2 V | 1.791 V | 1.877 V | 1.704 V | 0.323 V |
-| off level less pg's release (reg_off_margin) | at least 150 mV | 209.9 mV | 209.5 mV | 216.4 mV | 59.5 mV |
+| on level, rail rising (reg_enable) | at most 2.2 V | 1.693 V | 1.775 V | 1.609 V | 0.425 V |
+| off level less pg's release (reg_off_margin) | at least 150 mV | 208.8 mV | 209.3 mV | 211.8 mV | 58.8 mV |
 | vout 20 mV above the off level, 5 uA (reg_headroom) | at least 1.122 V | 1.185 V | 1.237 V | 1.133 V | 11 mV |
 | static vout, 0 and 5 uA, rail 2.3 and 3.3 V (reg_vout_static) | 1.122 to 1.278 V | 1.191 to 1.200 V | 1.242 to 1.251 V | 1.139 to 1.148 V | 17 mV |
 | droop, 0.5 to 5 uA in 100 ns (reg_droop) | at most 40 mV | 34.2 mV | 30.0 mV | 39.8 mV | 0.2 mV |
 | overshoot, 5 to 0.5 uA (reg_overshoot) | at most 40 mV | 24.4 mV | 22.3 mV | 26.3 mV | 13.7 mV |
 | vout, rail 2.0 to 3.2 V in 50 ns (reg_line_step) | at most 1.32 V | 1.206 V | 1.263 V | 1.147 V | 57 mV |
-| soft start on 130 pF (reg_soft_time) | at most 60 us | 56.2 us | 61.5 us | 51.2 us | -1.5 us, unmet |
-| highest vout in the soft start (reg_soft_peak) | at most 1.32 V | 1.215 V | 1.251 V | 1.174 V | 69 mV |
-| current from the rail over 1 us in the soft start (reg_soft_current) | at most 3 uA | 3.35 uA | 3.18 uA | 3.59 uA | -0.59 uA, unmet |
-| vout below 0.1 V after the turn-off (reg_off_time) | at most 10 us | 7.8 us | 8.9 us | 7.2 us | 1.1 us |
-| pg through the cycling, -12 dBm Thevenin, 5 uA (reg_cycle_pg) | at least 1.0 V | 1.54 V | 1.59 V | 1.48 V | 0.48 V |
-| third enable in the same run (reg_cycle_count) | at most 1.2 ms | 0.079 ms | 0.137 ms | 0.050 ms | 1.06 ms |
+| soft start on 130 pF (reg_soft_time) | at most 60 us | 53.7 us | 59.0 us | 48.9 us | 1.0 us |
+| highest vout in the soft start (reg_soft_peak) | at most 1.32 V | 1.216 V | 1.251 V | 1.175 V | 69 mV |
+| current from the rail over 1 us in the soft start (reg_soft_current) | at most 3 uA | 3.48 uA | 3.30 uA | 3.71 uA | -0.71 uA, unmet |
+| vout below 0.1 V after the turn-off (reg_off_time) | at most 10 us | 7.8 us | 9.0 us | 7.3 us | 1.0 us |
+| pg through the cycling, -12 dBm Thevenin, 5 uA (reg_cycle_pg) | at least 1.0 V | 1.51 V | 1.57 V | 1.46 V | 0.46 V |
+| third enable in the same run (reg_cycle_count) | at most 1.2 ms | 0.036 ms | 0.048 ms | 0.029 ms | 1.15 ms |
 | vout, -10 dBm Thevenin, 5 uA (reg_supply_m10dbm) | 1.122 to 1.278 V | 1.190 V | 1.241 V | 1.144 V | 22 mV |
 | front end at 2.0 V with the regulator on (iq_2v0_regulator) | at most 700 nA | 684.1 nA | | | 15.9 nA |
 
-The two soft-start rows are missed by a few per cent and stay on the open items after three
-recorded attempts each (Alfrec design notes, Regulated output). A limit on vref over a precision
-poly resistor moves by -5 % to +6 % over the corners, while the two rows leave it about 8 % either
-side of its centre. The rows that run the whole front end (regload, the ripple of the settled
+The soft start's current is missed and stays on the open items after its recorded attempts
+(Alfrec design notes, Regulated output). A limit on vref over a precision poly resistor moves by
+-5 % to +6 % over the corners, while the time and current rows leave it about 8 % either side of
+its centre, and the limit is set for the time at ss and for the -10 dBm rail's settling. The rows that run the whole front end (regload, the ripple of the settled
 -10 dBm charge, vout in the +10 dBm step and after the release) and the mismatch rows come from the
 sign-off run.
 

@@ -591,7 +591,7 @@ regulator was sized, on copies of the tree that differ only in the regulator:
 | without the regulator | | 500 | 8.4 |
 | with the first cut | 67 MOS, 23 resistors, 46 cmim | 1753 | 29.6 |
 | with a first lean cell | 29 MOS | 902 | 16.5 |
-| with the committed regulator | 29 MOS, 8 resistors, 10 cmim | 917 | 15.4 |
+| with the committed regulator | 30 MOS, 8 resistors, 10 cmim | 976 | 17.8 |
 
 The cost follows the number of MOS devices: the front end's own 40 MOS take about 12 CPU-s a
 microsecond at ss, and each added device about 0.3 CPU-s a microsecond, whether it switches or not.
@@ -618,22 +618,24 @@ The soft start limits the pass current instead of ramping the reference. One fin
 pass device feeds a precision poly resistor, and a second input of the error amplifier regulates
 the larger of fb and that sense voltage against vref. A timer of 20 Mohm and 5 pF then cuts the
 sense and lets the lag diode go. The limit's accuracy is that of vref over a poly resistor, -5 % at
-ss and +6 % at ff, which leaves both soft-start rows a few per cent short (Records of attempts
-below).
+ss and +6 % at ff. The limit is set for the time row at ss and for the -10 dBm rail's settling,
+which leaves the current row missed at ff (Records of attempts below).
 
 The own capacitance is 20 pF. With 30 pF the regulator's charge at enable, taken at the current
 limit from the -10 dBm pump while the rail was still rising, held the rail below its settled value
-past 30 us at ss, and settle_m10dbm had no figure. With 20 pF, a faster enable and the on level at
-1.70 to 1.88 V, the charge at ss settled at 2.754 V in 24.85 us (charge bench at ss, -10 dBm).
+past 30 us at ss, and settle_m10dbm had no figure. With 20 pF, a faster enable comparator and the
+on level at 1.61 to 1.78 V, the regulator's charge ends early enough for the rail to settle (the
+figures are in the datasheet's Performance).
 
 ### Records of attempts: reg_soft_time and reg_soft_current
 
-Each row has three recorded attempts (reg_soft_time, attempts 1 to 3, and reg_soft_current,
-attempts 1 to 3). The soft start must put 146 pC on 130 pF within 60 us, an
-average of at least 2.43 uA (2.56 uA at ss, whose cmim is 10 % larger), while the rail gives at most
-3 uA over any microsecond, of which the sense takes a tenth and the bias about 0.1 uA. That leaves
-the limit about 8 % either side of its centre, and the limit moves by 11 % over the corners. The
-best figures are 61.5 us at ss and 3.03 uA at ss.
+Each row has four recorded attempts (reg_soft_time, attempts 1 to 4, and reg_soft_current,
+attempts 1 to 4). The soft start must put 146 pC on 130 pF within 60 us, an average of at least
+2.43 uA (2.56 uA at ss, whose cmim is 10 % larger), while the rail gives at most 3 uA over any
+microsecond, of which the sense takes a tenth and the bias about 0.1 uA. That leaves the limit
+about 8 % either side of its centre, and the limit moves by 11 % over the corners. The fourth
+attempt meets the time row (59.0 us at ss) and leaves the current row at 3.71 uA at ff; the best
+current figure is 3.03 uA at ss, in the second.
 
 ## CPU time of the RF benches
 
@@ -719,12 +721,14 @@ Each entry gives what was seen, its cause and the fix.
 | reference | At ss, 0 C with the rail ramped to 3.3 V in 10 us (wcs passives), vref overshot 8 % and came within 5 % only at a 1.303 V rail. With that fixed, 2 of 20 mismatch samples there still overshot, worst 1.285 V. | Both kicks release through a capacitor's current, which grows with the ramp's slope. MDF and MD at l = 4 um emptied bump and kick only once vref had reached its final value, so the core ran flat out until then. | MDF and MD at l = 1.5 um. The crossing's 20 samples (the sign-off's sample decks run with the rail ramped to 3.3 V) then start by 0.932 V. The ss 1.8 V start-up rose (ref_startup_mc at 10 us: 1.087 to 1.179 V), because an earlier release leaves vbn short at low headroom. |
 | clamp | With the hold released at 2.0 to 2.2 V and 2.4 pF of coupling, -10 dBm at ff overshot to 2.64 V and crept down at 3 mV/us (t_settle 37.2 us). | The gate started well below its DC curve and the coupling was larger than the DC slope. | The earlier release and XCC cut to 1.6 pF. ff then settles in 6.7 us. |
 | measurements | The first substrate estimate gave 55 A of well current at -1.03 V (overstep, ss). | An ideal diode law far into forward bias. | The estimate now solves the kit junction's law behind its series resistance (rs of dsub_mod and dsubedge0_mod, re of pnpMPA_mod). |
-| regulator | With 30 pF of its own, the -10 dBm charge at ss gave no vrail: the rail still fell at 6 to 10 mV/us at 30 us. | The regulator charged its own capacitance at the current limit from 15 us on, when the pump had no current to spare, and the rail recovered only after 30 us. | 20 pF of own capacitance, the enable comparator at 38 nA and the on level lowered to 1.70 to 1.88 V, so the charge runs from about 8 us while the rail still rises. The rail settled at 2.754 V in 24.85 us at ss. |
+| regulator | With 30 pF of its own, the -10 dBm charge at ss gave no vrail: the rail still fell at 6 to 10 mV/us at 30 us. | The regulator charged its own capacitance at the current limit from 15 us on, when the pump had no current to spare, and the rail recovered only after 30 us. | 20 pF of own capacitance, the enable comparator at 38 nA, the on level lowered to 1.61 to 1.78 V and the limit raised 5 %, so the charge runs from about 8 us while the rail still rises. The rail settled at 2.754 V in 24.54 us at ss (2.555 V in 18.06 us at tt, 2.305 V in 13.87 us at ff). |
 | regulator | The regulator drew 4 uA from the rail for about 2 us after it turned off. | The vout pull-down switched on with enb while the pass gate was still low, because en lagged enb through the starved inverter. | The inverter's NMOS is short, so en falls, and the pass turns off, as enb rises past the pull-down's threshold. |
 | regulator | Adding the lag diode's current limit (XMLX) put 7 uA into vout for 3 us at the enable. | At the enable the amplifier's mirror idles at the rail, so XMLX was off, the lag node fell freely and the gate ran past the current limit. | XMLXS ties the lag diode to the rail until the timer releases the limit. |
 | regstab bench | The operating point landed in the soft start's current-limited state, with vout near 0.5 V, or found none at ss with 5 uA. | The timer, the enable's hysteresis and the reference's start-up each give the solver a second state, and an ideal 5 uA source drives vout below vss while it searches. | Node values of the released state, optran (1 ms of power-up when the plain search fails), and the logic's load held off below 0.8 V as in the other benches. All 18 points converge. |
 | regulator | The phase margin at ff with no load and no capacitor beyond the regulator's own read 23 degrees at reltol 1e-4 and 59 degrees at 1e-3. | With no load the copy of the pass current is tens of picoamps, so the lag diode's bias, and with it the zero, was set by leakage. | XMLF0, the lag diode's fixed bias from vbn, doubled: 48 to 74 degrees over all 18 points. |
 | regulator | With the timer's resistor hung from en, the regulator did not turn off at ff when the rail fell from 3.3 to 1.2 V. | The timer's 5 pF discharged through the resistor into en and held en up through the inverter's drain diode, and en held the tap up through XCX. | The resistor hangs from the rail. It draws about 90 nA while the regulator is off. |
+| model | Recording the front end at -10 dBm from a preset rail with the regulator in it, the rail fell by tens of mV/us in every check run, and the extrapolated rail at ss came out at 2.05 V. | The operating point at the run's start left the regulator's pass fully on (vout at 1.9 V at tt), or in the soft start's current limit, so each run began by draining the rail into vout. Holding vout at 1.2 V instead sent the loop to full drive at ss, where vout regulates 45 mV higher. | The deck holds the regulator's timer at the rail and solves its starting point with optran, 1 ms of the held circuit without RF; vout then starts at its regulated 1.194 V at tt and the rail stays flat. |
+| model | Recording the 50 kohm point stopped with "extrapolation needs at least three snapshots". | A 6 us run after its 1 us lead gives five 1 us means, which pair into two snapshots. | The point records over 8 us, as the 1 Mohm point does. |
 | charge bench | A charge run at ss took 23 CPU-minutes, and a looser tolerance moved the rail by 20 % or more. | Gear integration loses charge every RF cycle, and the error builds up over the charge. | Trapezoidal integration, reltol 1e-3 and a 34 ps largest step (run-time table above). |
 | pce bench | The first product pce run gave 9.4 % where the sweep gave 12.2 % for the same diodes. | The multiplier's 20 fF rfin wire load detuned the match designed without it. | The series inductor went from 66 nH to 59 nH (11.9 % in a scratch L sweep of 58 to 67 nH), and the run was lengthened to 8 us so that its window is settled. |
 | clamp | The -5 dBm charge crept from 2.90 V at 2 us to 2.645 V at 45 us, and overdrive ended still rising 16 mV/us. | A 2000 um shunt's gate moved by a stack at tens of nanoamps. | A 500 um shunt, a stronger stack and pull-down, and no figure from a run whose end still moves. |
