@@ -55,10 +55,11 @@ set wr_vecnames
 option numdgt=7
 save v(rail) v(pg) v(vout) v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1)
 + v(xfe.xmult.b2) v(xfe.xmult.b3)
-* Solve the starting point by 1 ms of the held circuit without RF
-* The plain operating point left the regulator's pass fully on, with vout at 1.9 V at tt, and the
-* rail fell from its preset in every run.
-optran 1 0 0 1u 1m 0
+* Solve the starting point, falling back on 1 ms of the held circuit without RF
+* Where the plain operating point fails, ngspice's own fallback left the regulator's pass fully
+* on, with vout at 1.9 V at tt, and the rail fell from its preset. The supplies ramp over 10 us,
+* because a step stopped the fallback on the pump nodes at ff.
+optran 0 1 1 0.1u 1m 10u
 tran 137p @STOP@ 0 34p
 linearize v(rail) v(pg) v(vout) v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1)
 + v(xfe.xmult.b2) v(xfe.xmult.b3)

@@ -727,7 +727,7 @@ Each entry gives what was seen, its cause and the fix.
 | regstab bench | The operating point landed in the soft start's current-limited state, with vout near 0.5 V, or found none at ss with 5 uA. | The timer, the enable's hysteresis and the reference's start-up each give the solver a second state, and an ideal 5 uA source drives vout below vss while it searches. | Node values of the released state, optran (1 ms of power-up when the plain search fails), and the logic's load held off below 0.8 V as in the other benches. All 18 points converge. |
 | regulator | The phase margin at ff with no load and no capacitor beyond the regulator's own read 23 degrees at reltol 1e-4 and 59 degrees at 1e-3. | With no load the copy of the pass current is tens of picoamps, so the lag diode's bias, and with it the zero, was set by leakage. | XMLF0, the lag diode's fixed bias from vbn, doubled: 48 to 74 degrees over all 18 points. |
 | regulator | With the timer's resistor hung from en, the regulator did not turn off at ff when the rail fell from 3.3 to 1.2 V. | The timer's 5 pF discharged through the resistor into en and held en up through the inverter's drain diode, and en held the tap up through XCX. | The resistor hangs from the rail. It draws about 90 nA while the regulator is off. |
-| model | Recording the front end at -10 dBm from a preset rail with the regulator in it, the rail fell by tens of mV/us in every check run, and the extrapolated rail at ss came out at 2.05 V. | The operating point at the run's start left the regulator's pass fully on (vout at 1.9 V at tt), or in the soft start's current limit, so each run began by draining the rail into vout. Holding vout at 1.2 V instead sent the loop to full drive at ss, where vout regulates 45 mV higher. | The deck holds the regulator's timer at the rail and solves its starting point with optran, 1 ms of the held circuit without RF; vout then starts at its regulated 1.194 V at tt and the rail stays flat. |
+| model | Recording the front end at -10 dBm from a preset rail with the regulator in it, the rail fell by tens of mV/us in every check run, and the extrapolated rail at ss came out at 2.05 V. | The operating point at the run's start left the regulator's pass fully on (vout at 1.9 V at tt), or in the soft start's current limit, so each run began by draining the rail into vout. Holding vout at 1.2 V instead sent the loop to full drive at ss, where vout regulates 45 mV higher. | The deck holds the regulator's timer at the rail, and where the plain operating point fails it solves the starting point with optran, 1 ms of the held circuit without RF with the supplies ramped over 10 us; vout then starts at its regulated 1.194 V at tt and the rail stays flat. A supply step stopped that fallback on the pump nodes at ff. |
 | model | Recording the 50 kohm point stopped with "extrapolation needs at least three snapshots". | A 6 us run after its 1 us lead gives five 1 us means, which pair into two snapshots. | The point records over 8 us, as the 1 Mohm point does. |
 | charge bench | A charge run at ss took 23 CPU-minutes, and a looser tolerance moved the rail by 20 % or more. | Gear integration loses charge every RF cycle, and the error builds up over the charge. | Trapezoidal integration, reltol 1e-3 and a 34 ps largest step (run-time table above). |
 | pce bench | The first product pce run gave 9.4 % where the sweep gave 12.2 % for the same diodes. | The multiplier's 20 fF rfin wire load detuned the match designed without it. | The series inductor went from 66 nH to 59 nH (11.9 % in a scratch L sweep of 58 to 67 nH), and the run was lengthened to 8 us so that its window is settled. |
