@@ -128,8 +128,9 @@ the settled rail (vrail), the settling time (t_settle_us) and the time at which 
     make demo
 
 Run the tests that CI runs: the measurement and model tests, the layout and extraction of the
-core, the whole sign-off of every configuration in signoff/ and the list of open items. It takes
-about 27 minutes on 8 cores, and its runs add up to about 3.2 hours on one core:
+core, the whole sign-off of every configuration in signoff/ and the list of open items. On a clean
+clone of 9ec34f7 it took 34.7 minutes on 8 cores (1882 s for the rows), over the 30 minutes that CI
+allows, because every RF run takes about 1.8 times as long with the regulator in the front end:
 
     make test
 

@@ -597,8 +597,9 @@ The cost follows the number of MOS devices: the front end's own 40 MOS take abou
 microsecond at ss, and each added device about 0.3 CPU-s a microsecond, whether it switches or not.
 The resistors and cmim add under a tenth of that (2 us runs with ideal resistors and capacitors in
 the regulator took 62.4 s against 66.8 s). Every RF run of the front end therefore takes about 1.8
-times as long as before the regulator, and CI, 27.3 minutes at 26d205d, cannot stay within 30
-minutes with the RF benches as they are. Starting the overstep run and the -14 dBm charge from
+times as long as before the regulator. CI on a clean clone of 9ec34f7 took 34.7 minutes (1882 s for
+the rows), against 27.3 minutes at 26d205d, so it no longer fits 30 minutes with the RF benches as
+they are. Starting the overstep run and the -14 dBm charge from
 recorded settled states, as the model's runs do, would save about a third of their simulated time;
 that is not done yet.
 
