@@ -16,12 +16,14 @@ PG_RAIL_MIN = 0.9
 def vout_after_off(time, rail, enable, vout, rf_off):
     """vout a fixed time after the regulator's enable falls through half the rail, once the RF is
     gone; a run that ends sooner gives no figure."""
+    margin = enable - rail / 2
     after = time > rf_off
-    falling = np.flatnonzero(after[1:] & (enable[:-1] >= rail[:-1] / 2) & (enable[1:] < rail[1:] / 2))
+    falling = np.flatnonzero(after[1:] & (margin[:-1] >= 0) & (margin[1:] < 0))
     if not len(falling):
         note("no vout_off, the regulator does not turn off after the RF goes away")
         return
-    turn_off = float(time[falling[0] + 1])
+    index = falling[0]
+    turn_off = float(waveform.crossing(time[index], time[index + 1], margin[index], margin[index + 1], 0.0))
     progress(f"regulator off at {turn_off * 1e6:.4f} us, rail {waveform.interpolate(time, rail, turn_off):.4f} V")
     instant = turn_off + VOUT_OFF_DELAY
     if instant > time[-1]:
