@@ -58,9 +58,7 @@ def main(argv=None):
     figure("vrail_mean", vrail_mean)
 
     # check that the window settled
-    middle = start + span / 2
-    first = waveform.window_mean(wave.time, rail, start, middle)
-    second = waveform.window_mean(wave.time, rail, middle, stop)
+    first, second = waveform.halves(wave.time, rail, start, stop)
     drift = abs(second - first) / abs(vrail_mean) if vrail_mean else math.inf
     progress(f"window halves {first:.5f} V and {second:.5f} V, load power {power * 1e6:.4f} uW")
     if drift > SETTLED:

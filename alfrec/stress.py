@@ -641,9 +641,7 @@ def main(argv=None):
     if start < wave.time[0]:
         raise MeasurementError(f"the run is shorter than a window of {args.window * 1e6:g} us")
     middle = start + args.window / 2
-    rail = wave["v(rail)"]
-    first = waveform.window_mean(wave.time, rail, start, middle)
-    second = waveform.window_mean(wave.time, rail, middle, stop)
+    first, second = waveform.halves(wave.time, wave["v(rail)"], start, stop)
     mean = (first + second) / 2
     progress(f"averages from {start * 1e6:.4f} to {stop * 1e6:.4f} us: rail halves {first:.5f} V "
              f"and {second:.5f} V")

@@ -142,6 +142,12 @@ def window_mean(time, values, start, stop):
     return float((ends[1] - ends[0]) / (stop - start))
 
 
+def halves(time, values, start, stop):
+    """Means over the two halves of a window, for a settled-window test."""
+    middle = start + (stop - start) / 2
+    return window_mean(time, values, start, middle), window_mean(time, values, middle, stop)
+
+
 def end_slope(time, values, span):
     """Mean over the last span, and the slope between the means of its two halves."""
     stop = float(time[-1])
