@@ -42,6 +42,17 @@ XCK rail bump cap_cmim w=5u l=5u
 XMDF bump vref vss vss sg13_hv_nmos w=0.3u l=1.5u ng=1
 XMKF vbp bump vss vss sg13_hv_nmos w=0.5u l=1u ng=1
 
+* Fill vbn until the core carries its own current
+* The kicks let go once vref is up. With the comparator's and the regulator's tails on vbn, the core
+* was then left to lift vbn on its own nanoamps, and vref sagged 20% on a 10 us ramp at ss.
+* short is high while an eighth of the PMOS current exceeds half of MN1's, which holds only below
+* the operating point, where MN2 carries up to eight times MN1's current. MH then fills vbn.
+XMSP short vbp rail rail sg13_hv_pmos w=0.5u l=8u ng=1
+XMSN short vbn vss vss sg13_hv_nmos w=1u l=4u ng=1
+XMIP fillb short rail rail sg13_hv_pmos w=0.3u l=1u ng=1
+XMIN fillb short vss vss sg13_hv_nmos w=0.3u l=1u ng=1
+XMH vbn fillb rail rail sg13_hv_pmos w=0.3u l=2u ng=1
+
 * Add wire loads
 XCW1 vref vss cparasitic c=5f
 XCW2 vbn vss cparasitic c=5f
@@ -49,4 +60,6 @@ XCW3 vbp vss cparasitic c=3f
 XCW4 vgate vss cparasitic c=2f
 XCW5 kick vss cparasitic c=2f
 XCW6 bump vss cparasitic c=2f
+XCW7 short vss cparasitic c=2f
+XCW8 fillb vss cparasitic c=2f
 .ends reference

@@ -290,3 +290,9 @@ netlists, layout and waveforms.
      - The text is corrected, the datasheet gives each block's idle current from a run, and the
        shunt's risers are widened.
      - The datasheet's Quiescent current; ``make layout``.
+   * - L4
+     - The regulator's tails on vbn held vref out of band up to a 1.525 V rail (ss, 10 us
+       ramp), unseen by refstart.
+     - serious
+     - refstart loads the front end, and a fill charges vbn below the operating point.
+     - ref_startup, ref_startup_mc

@@ -361,20 +361,23 @@ carry the specification's and the project's limits. Figures of the run of this r
 | multiplier alone, rail (V) | at least 0.45 | 0.530 | 1.003 | 0.514 | 1.020 |
 | clamp alone, rail at 100 uA (V) | at most 3.3 | 3.007 | 2.547 | 3.153 | 2.398 |
 | clamp leakage at 1.8 V (nA) | at most 200 | 14.4 | 85.0 | 19.0 | 146.4 |
-| reference start-up, 10 us ramp (V) | at most 1.25 | 0.923 | 0.867 | 1.098 | 1.106 |
-| reference start-up, 1 ms ramp (V) | at most 1.25 | 0.911 | 0.853 | 0.919 | 0.846 |
+| reference start-up, 10 us ramp (V) | at most 1.25 | 1.362, missed | 0.837 | 0.920 | 1.213 |
+| reference start-up, 1 ms ramp (V) | at most 1.25 | 0.909 | 0.853 | 0.919 | 0.837 |
 | pg rising threshold (V) | 1.25 to 1.75 | 1.558 | 1.425 | 1.590 | 1.388 |
-| pg hysteresis (mV) | at least 100 | 159.9 | 145.5 | 162.5 | 142.5 |
-| rail at pg release on a decay (V) | at least 1.2 | 1.346 | 1.226 | 1.365 | 1.201 |
-| current at the crossing's rail, no input (nA) | printed only | 1.28 mA | 774.0 | 568.2 | 8.02 mA |
+| pg hysteresis (mV) | at least 100 | 159.9 | 145.5 | 162.4 | 142.5 |
+| rail at pg release on a decay (V) | at least 1.2 | 1.349 | 1.229 | 1.371 | 1.204 |
+| current at the crossing's rail, no input (nA) | printed only | 1.28 mA | 923.7 | 694.5 | 8.02 mA |
 
-Every row holds. The first run of this set found the reference start-up at 1.303 V at
-ss_cold_high, mended since (design failures below), and the 20 mismatch samples at that crossing
-were then run from the sign-off's sample decks with the rail ramped to 3.3 V: all start by 0.932 V.
-The pg release at ff_wcs keeps only 1 mV of margin over 1.2 V, because fast devices with slow
-passives put the falling threshold at its lowest. The current at 3.3 V is the clamp conducting, as
-designed, and at ff_hot_low the 774 nA at 1.8 V is above the 700 nA that the specification sets at
-2.0 V and typical only, so it is given for the record.
+The reference's start-up misses its row at ss_cold_high, where the rail climbs at 0.33 V/us with
+slow, cold devices. The fast kick pulls vbp to about 20 mV at a 0.9 V rail, the fill and the
+recovery of vbp then carry vbn 80 mV past its final value, and the core's slowest modes (R1 with its
+own capacitance at nsrc, R2 with vref's) take about 0.8 us to settle. The row is on the list of open
+items with its recorded attempts (ref_startup_ss_cold_high, attempts 1 to 3). Every other row holds.
+The refstart bench loads the reference with the whole front end, regulator included. The pg release
+at ff_wcs keeps only 4 mV of margin over 1.2 V, because fast devices with slow passives put the
+falling threshold at its lowest. The current at 3.3 V is the clamp conducting, as designed. The 923.7 nA
+at ff_hot_low, regulator included, is above the 700 nA that the specification sets at 2.0 V and
+typical only, so it is given for the record.
 
 ## Rail model
 
@@ -737,6 +740,7 @@ Each entry gives what was seen, its cause and the fix.
 | divider | vdiv/rail read 0.730 on a decaying rail against 0.634 static, and pg released near 0.9 V. | The rhigh legs' own capacitance, about 70 fF a unit. | Speed-up cmims across both legs. |
 | comparator | pg released 2.7 us after vdiv crossed vref. | A 38 nA tail and a hold cmim on the first stage's output. | A 220 nA tail, the hold moved to the second stage. |
 | reference | ref_startup at the 10 us ramp read 1.47 V (tt) and 1.74 V (ss). | Four times the gate load on vbn from long-channel copies in the comparator. | 1 um long copies. |
+| reference | With the regulator's tails on vbn, the whole front end ramped in 10 us with no input put vref in its band for good only at a 1.525 V rail at ss and 1.314 V at tt, and at 1.768 V at ss_cold_high. 50 fF on vbn in place of the regulator gave 1.80 V at ss. The refstart bench, loaded by the comparator and divider alone, still passed. | The kicks let go as soon as vref rises, with vbn near 0.4 V at ss, and the core then lifted vbn's 45 fF of extra gate on its own nanoamps while vref sagged by up to 20 %. | The refstart bench loads the reference with the whole front end. A fill charges vbn from the rail while MN2 carries over twice MN1's current, which holds only below the operating point (XMSP, XMSN, XMIP, XMIN, XMH, about 5 nA at rest). ref_startup then read 0.855, 1.087 and 1.144 V at tt, ss and ff. Releasing the kicks on vbn instead, and shortening the regulator's tails, left ss_cold_high at 1.414 and 1.378 V, and the fill at 1.362 V (record of attempts ref_startup_ss_cold_high). |
 | decay bench | The `.ic` start of the rail was lost. | The operating point failed and ngspice fell back to a transient one without an error. | A diode precharge from a pulsed source. |
 | core | The extracted pce fell to 6.38 % at 59 nH. | 97 fF of bottom plate on rfin and 30 fF of n-well on each pump node. | The inductor re-tuned to 54 nH. |
 | core | A charge run at ss on the extracted multiplier stopped at signoff's 30-minute limit. | Magic writes each finger as its own device, 48 MOS in place of 8. | wells.py merges the fingers. |
