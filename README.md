@@ -34,7 +34,9 @@ the extracted core (Alfrec datasheet, Rail model). The worst corner is given. Th
 regulator. With the regulator in the front end, the rail at -10 dBm and ss settles at 2.754 V in
 24.54 us (charge bench at ss, `signoff sim signoff/alfrec.toml charge --corner ss --at
 pin_dbm=-10`, schematic regulator), because the regulator charges its own 20 pF after its enable,
-and the idle current at 2.0 V is 680.6 nA (iq bench at tt), with the regulator on at that rail.
+and the idle current at 2.0 V is 686.3 nA (iq bench at tt), with the regulator on at that rail.
+The reference start-up rows and that idle current are from the clean-clone CI run of 998f22e
+(56 minutes), whose refstart bench loads the reference with the whole front end.
 
 | row | limit | figure | worst corner | view | status |
 |---|---|---|---|---|---|
@@ -51,7 +53,7 @@ and the idle current at 2.0 V is 680.6 nA (iq bench at tt), with the regulator o
 | pg_hyst_mc (40 samples, ss) | at least 100 mV | 153.3 mV | ss | schematic | met |
 | iq_2v0 | at most 700 nA | 572.9 nA | tt | extracted core | met |
 | clamp_leak | at most 200 nA | 85.0 nA | ff | extracted clamp | met |
-| ref_startup | at most 1.25 V | 1.081 V | ss, 10 us ramp | schematic | met |
+| ref_startup | at most 1.25 V | 1.144 V | ff, 10 us ramp | schematic | met |
 | clamp_stability | at least 45 deg | 100.3 deg | ss, 1 mA | extracted clamp | met |
 | model_agreement | at most 10 % | 0.99 % | tt | model against extracted core | met |
 | rail_m14dbm (stretch) | at least 1.8 V | 1.058 V | ss | extracted core | missed |
@@ -68,7 +70,7 @@ The project's own rows in the same run:
 | pg_release_decay | at least 1.2 V | 1.226 V | ff |
 | pg_release_dropout | at least 1.2 V | 1.226 V | ff |
 | pg_reassert_dropout | at least 1.25 V | 1.897 V | ff |
-| ref_startup_mc (20 samples, ss) | at most 1.25 V | 1.179 V | ss, 10 us ramp |
+| ref_startup_mc (20 samples, ss) | at most 1.25 V | 1.148 V | ss, 10 us ramp |
 | pg_dip_m10dbm | at most 50 mV | 3.23 mV | ss |
 | model_err_50k (model against extracted core, -10 dBm, 50 kohm) | at most 10 % | 0.86 % | ff |
 | model_err_m20dbm (model against extracted core, -20 dBm, 1 Mohm) | at most 10 % | 8.85 % | ss |
@@ -97,10 +99,12 @@ whole front end come from the sign-off run.
 | reg_cycle_pg (-12 dBm Thevenin, 5 uA) | at least 1.0 V | 1.456 V | ff | met |
 | reg_cycle_count (third enable) | at most 1.2 ms | 0.048 ms | ss | met |
 | reg_supply_m10dbm (-10 dBm Thevenin, 5 uA) | 1.122 to 1.278 V | 1.144 V | ff | met |
-| iq_2v0_regulator (front end at 2.0 V, regulator on) | at most 700 nA | 684.1 nA | tt | met |
+| iq_2v0_regulator (front end at 2.0 V, regulator on) | at most 700 nA | 689.8 nA | tt | met |
 
 The soft start's current row is on signoff/pending after its recorded attempts (Alfrec design
-notes, Regulated output).
+notes, Regulated output). reg_vout_mc, settled vout over 40 mismatch samples at ss with 5 uA, is
+also open: 1.2803 V against 1.278 V in the run of 998f22e, with a mean of 1.237 V and a sigma of
+22.6 mV.
 
 The drawn blocks have their own configurations. `signoff run signoff/clamp.toml` and `signoff run
 signoff/multiplier.toml` ended SIGNOFF PASS in the same run: zero DRC errors, LVS matched, and the
@@ -148,7 +152,7 @@ what CI has no time for:
 | `make plots` | redraws the PNGs in doc/plots from the last `make demo`, `make test` and `make sweep` | under a minute |
 | `make sweep-width` | the diode width sweep through the L-match | about 3 minutes (not timed again) |
 | `make power-split` | the power split at tt into 50 kohm and at ss into 1 Mohm | not timed; 16 us of the front end, about 8 minutes at 30 CPU-seconds a microsecond |
-| `make idle-split` | the idle current of each block at tt, at 1.8 V with the regulator off and at 2.0 V with it on (iqblocks bench) | about 10 seconds |
+| `make idle-split` | the idle current of each block at tt, at 2.0 V with the regulator on (iqblocks bench) | about 10 seconds |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | not timed |
 | `make sequences` | the step from +10 to -10 dBm at each corner and the -5 dBm charge | not timed; 180 us of the front end, about 90 minutes at 30 CPU-seconds a microsecond |
 

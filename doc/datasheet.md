@@ -26,18 +26,21 @@ threshold. The series inductor and the on-chip cmim form an L-match. The referen
 comparator drive pg high once the rail passes about 1.5 V.
 
 Each block's idle current at tt, input off, comes from the iqblocks bench (`make idle-split`), which
-feeds every block through its own sense source, at 1.8 V with the regulator off and at 2.0 V with it
-on and no load:
+feeds every block through its own sense source, at 2.0 V with the regulator on and no load (run on
+the circuits of 998f22e):
 
-| block | 1.8 V, regulator off (nA) | 2.0 V, regulator on (nA) |
-|---|---|---|
-| reference | 225.2 | 227.6 |
-| comparator | 200.0 | 204.6 |
-| divider | 90.4 | 100.4 |
-| clamp | 25.9 | 40.3 |
-| multiplier | 0.002 | 0.002 |
-| regulator | 84.3 | 110.8 |
-| front end | 625.8 | 683.7 |
+| block | 2.0 V, regulator on (nA) |
+|---|---|
+| reference | 233.4 |
+| comparator | 204.6 |
+| divider | 100.4 |
+| clamp | 40.3 |
+| multiplier | 0.002 |
+| regulator | 107.9 |
+| front end | 686.5 |
+
+The bench's first phase, at 1.8 V, gives no figures, because the regulator turns on between 1.61
+and 1.78 V and is not off there.
 
 ## Integrating the front end
 
@@ -101,8 +104,9 @@ schematics with the kit's junction areas and estimated wire loads. The corners a
 (0 C, resistors and capacitors wcs) and ff (70 C, resistors and capacitors bcs). Margin is given
 against the specification's limit at the worst corner. That run predates the regulator. With the
 regulator in the front end, the rail at -10 dBm and ss settles at 2.754 V in 24.54 us (charge bench
-at ss, schematic regulator), and the idle current at 2.0 V is 680.6 nA (iq bench at tt), with the
-regulator on at that rail.
+at ss, schematic regulator), and the idle current at 2.0 V is 686.3 nA (iq bench at tt), with the
+regulator on at that rail. The reference start-up rows and that idle current are from the
+clean-clone CI run of 998f22e, whose refstart bench loads the reference with the whole front end.
 
 | row | limit | tt | ss | ff | margin | view |
 |---|---|---|---|---|---|---|
@@ -118,7 +122,7 @@ regulator on at that rail.
 | pg hysteresis, 40 mismatch samples (pg_hyst_mc) | at least 100 mV | | at least 153.3 mV | | 53.3 mV | schematic |
 | quiescent current at 2.0 V (iq_2v0) | at most 700 nA | 572.9 nA | | | 127.1 nA | extracted core |
 | clamp leakage at 1.8 V (clamp_leak) | at most 200 nA | 25.9 nA | 14.4 nA | 85.0 nA | 115.0 nA | extracted clamp |
-| reference start-up, 10 us ramp (ref_startup) | at most 1.25 V | 0.955 V | 1.081 V | 0.869 V | 0.169 V | schematic |
+| reference start-up, 10 us ramp (ref_startup) | at most 1.25 V | 0.855 V | 1.087 V | 1.144 V | 0.106 V | schematic |
 | clamp phase margin, 10 uA to 1 mA (clamp_stability) | at least 45 deg | 101.5 deg | 100.3 deg | 103.1 deg | 55.3 deg | extracted clamp |
 | model against transistors, -10 dBm, 1 Mohm (model_agreement) | at most 10 % | 0.99 % | 0.02 % | 0.05 % | 9.01 % | model against extracted core |
 | rail at -14 dBm (rail_m14dbm, stretch) | at least 1.8 V | 1.267 V | 1.058 V | 1.565 V | missed | extracted core |
@@ -135,7 +139,7 @@ The project holds further rows of its own, in the same run:
 | rail at pg release, RF removed (pg_release_decay) | at least 1.2 V | 1.288 V | 1.345 V | 1.226 V | extracted core |
 | rail at pg release, 10 us dropout (pg_release_dropout) | at least 1.2 V | 1.288 V | 1.345 V | 1.226 V | extracted core |
 | rail at pg reassertion after the dropout (pg_reassert_dropout) | at least 1.25 V | 1.976 V | 1.969 V | 1.897 V | extracted core |
-| reference start-up, 20 mismatch samples at ss (ref_startup_mc) | at most 1.25 V | | 1.179 V | | schematic |
+| reference start-up, 20 mismatch samples at ss (ref_startup_mc) | at most 1.25 V | | 1.148 V | | schematic |
 | rail dip as pg asserts (pg_dip_m10dbm) | at most 50 mV | 2.94 mV | 3.23 mV | 2.91 mV | extracted core |
 | model against transistors, -10 dBm, 50 kohm (model_err_50k) | at most 10 % | 0.16 % | 0.57 % | 0.86 % | model against extracted core |
 | model against transistors, -20 dBm, 1 Mohm (model_err_m20dbm) | at most 10 % | 6.43 % | 8.85 % | 3.71 % | model against extracted core |
@@ -193,7 +197,7 @@ Thevenin source as each row names.
 | pg through the cycling, -12 dBm Thevenin, 5 uA (reg_cycle_pg) | at least 1.0 V | 1.51 V | 1.57 V | 1.46 V | 0.46 V |
 | third enable in the same run (reg_cycle_count) | at most 1.2 ms | 0.036 ms | 0.048 ms | 0.029 ms | 1.15 ms |
 | vout, -10 dBm Thevenin, 5 uA (reg_supply_m10dbm) | 1.122 to 1.278 V | 1.190 V | 1.241 V | 1.144 V | 22 mV |
-| front end at 2.0 V with the regulator on (iq_2v0_regulator) | at most 700 nA | 684.1 nA | | | 15.9 nA |
+| front end at 2.0 V with the regulator on (iq_2v0_regulator) | at most 700 nA | 689.8 nA | | | 10.2 nA |
 
 The soft start's current is missed and stays on the open items after its recorded attempts
 (Alfrec design notes, Regulated output). A limit on vref over a precision poly resistor moves by
@@ -302,7 +306,8 @@ least -12 dBm of available power for a reliable pg at the slow corner.
 
 | row | limit | best figure | status |
 |---|---|---|---|
-| pce_m10dbm | at least 15 % | 11.73 % at tt (11.96 % in the fourth recorded attempt) | unmet after four recorded attempts |
+| pce_m10dbm | at least 15 % | 11.65 % at tt in the run of 998f22e (11.96 % in the fourth recorded attempt) | unmet after four recorded attempts |
+| reg_vout_mc | 1.122 to 1.278 V | 1.2803 V at ss, sample 26 of 40, in the run of 998f22e | unmet, on the open items |
 | rail_m14dbm (stretch) | at least 1.8 V | 1.058 V at ss | missed, gates nothing |
 | pce_m8dbm (stretch) | at least 25 % | 16.40 % at tt | missed, gates nothing |
 

@@ -740,7 +740,7 @@ Each entry gives what was seen, its cause and the fix.
 | divider | vdiv/rail read 0.730 on a decaying rail against 0.634 static, and pg released near 0.9 V. | The rhigh legs' own capacitance, about 70 fF a unit. | Speed-up cmims across both legs. |
 | comparator | pg released 2.7 us after vdiv crossed vref. | A 38 nA tail and a hold cmim on the first stage's output. | A 220 nA tail, the hold moved to the second stage. |
 | reference | ref_startup at the 10 us ramp read 1.47 V (tt) and 1.74 V (ss). | Four times the gate load on vbn from long-channel copies in the comparator. | 1 um long copies. |
-| reference | With the regulator's tails on vbn, the whole front end ramped in 10 us with no input put vref in its band for good only at a 1.525 V rail at ss and 1.314 V at tt, and at 1.768 V at ss_cold_high. 50 fF on vbn in place of the regulator gave 1.80 V at ss. The refstart bench, loaded by the comparator and divider alone, still passed. | The kicks let go as soon as vref rises, with vbn near 0.4 V at ss, and the core then lifted vbn's 45 fF of extra gate on its own nanoamps while vref sagged by up to 20 %. | The refstart bench loads the reference with the whole front end. A fill charges vbn from the rail while MN2 carries over twice MN1's current, which holds only below the operating point (XMSP, XMSN, XMIP, XMIN, XMH, about 5 nA at rest). ref_startup then read 0.855, 1.087 and 1.144 V at tt, ss and ff. Releasing the kicks on vbn instead, and shortening the regulator's tails, left ss_cold_high at 1.414 and 1.378 V, and the fill at 1.362 V (record of attempts ref_startup_ss_cold_high). |
+| reference | With the regulator's tails on vbn, the whole front end ramped in 10 us with no input put vref in its band for good only at a 1.525 V rail at ss and 1.314 V at tt, and at 1.768 V at ss_cold_high. 50 fF on vbn in place of the regulator gave 1.80 V at ss. The refstart bench, loaded by the comparator and divider alone, still passed. | The kicks let go as soon as vref rises, with vbn near 0.4 V at ss, and the core then lifted vbn's 45 fF of extra gate on its own nanoamps while vref sagged by up to 20 %. | The refstart bench loads the reference with the whole front end. A fill charges vbn from the rail while MN2 carries over twice MN1's current, which holds only below the operating point (XMSP, XMSN, XMIP, XMIN, XMH, about 5 nA at rest). ref_startup then read 0.855, 1.087 and 1.144 V at tt, ss and ff, and the pce bench at tt moved from 11.70 to 11.65 %. Releasing the kicks on vbn instead, and shortening the regulator's tails, left ss_cold_high at 1.414 and 1.378 V, and the fill at 1.362 V (record of attempts ref_startup_ss_cold_high). |
 | decay bench | The `.ic` start of the rail was lost. | The operating point failed and ngspice fell back to a transient one without an error. | A diode precharge from a pulsed source. |
 | core | The extracted pce fell to 6.38 % at 59 nH. | 97 fF of bottom plate on rfin and 30 fF of n-well on each pump node. | The inductor re-tuned to 54 nH. |
 | core | A charge run at ss on the extracted multiplier stopped at signoff's 30-minute limit. | Magic writes each finger as its own device, 48 MOS in place of 8. | wells.py merges the fingers. |
