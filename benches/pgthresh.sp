@@ -22,8 +22,9 @@ set num_threads=1
 * Without CRAIL the solver stopped with a timestep too small at pg edges of some mismatch samples:
 * with 0.5 us steps at ss samples 5 and 36, with 200 ns at ss 27 and with 100 ns at tt 31. With
 * CRAIL, gear ran all 40 samples at ss, tt and ff, tt sample 31 in a seventh of the CPU time of
-* 50 ns steps; trap still stopped at 2 of 40 ss samples. Once the reference carried its vbn fill,
-* 0.5 us steps stopped at pg's falling edge in ss samples 14 and 24, and 0.25 us ran all 40.
+* 50 ns steps; trap still stopped at 2 of 40 ss samples. With the mismatch values drawn once the
+* reference's vbn fill came ahead of the divider and comparator, 0.5 us steps stopped at pg's
+* falling edge in ss samples 14 and 24 with the fill off, and 0.25 us ran all 40.
 tran 0.25u 5m
 
 * Write rail and pg on a uniform grid
