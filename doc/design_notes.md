@@ -375,9 +375,9 @@ own capacitance at nsrc, R2 with vref's) take about 0.8 us to settle. The row is
 items with its recorded attempts (ref_startup_ss_cold_high, attempts 1 to 3). Every other row holds.
 The refstart bench loads the reference with the whole front end, regulator included. The pg release
 at ff_wcs keeps only 4 mV of margin over 1.2 V, because fast devices with slow passives put the
-falling threshold at its lowest. The current at 3.3 V is the clamp conducting, as designed. The 923.7 nA
-at ff_hot_low, regulator included, is above the 700 nA that the specification sets at 2.0 V and
-typical only, so it is given for the record.
+falling threshold at its lowest. The current at 3.3 V is the clamp conducting, as designed. The
+923.7 nA at ff_hot_low, regulator included, is above the 700 nA that the specification sets at
+2.0 V and typical only, so it is given for the record.
 
 ## Rail model
 
