@@ -49,11 +49,14 @@ power-split: setup
 idle-split: setup extract
 	signoff sim $(CONFIG) iqblocks --corner tt --out build/idle-split
 
-# Run each block's shortest bench at the crossings of the specification's ranges
+# Run each block's shortest bench at the crossings of the specification's ranges, and +10 dBm from
+# zero at ss_bcs, where the clamp's knee is highest
 CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
 crossings: setup extract
 	signoff sim benches/crossings/crossings.toml block_multiplier block_clamp clampleak refstart pgthresh \
 		iq decay --corner $(CROSSINGS) --samples 0 --out build/crossings
+	signoff sim benches/crossings/crossings.toml overdrive --corner ss_bcs --samples 0 \
+		--out build/crossings-overdrive
 
 # Drive the clamp through a harvester's steps: +10 dBm cut to -10 dBm, and a -5 dBm charge from zero
 sequences: setup extract

@@ -306,7 +306,7 @@ def multiplier(layout):
 # (MOS d g s b, resistor plus minus, cmim top bottom). A changed size is an edit of its row.
 CLAMP_DRIVE = [
     ("M1", "nmos", {"w": 1.25, "l": 30, "ng": 1}, ["rail", "rail", "middle", "vss"]),
-    ("M2", "nmos", {"w": 1.25, "l": 30, "ng": 1}, ["middle", "middle", "gate", "vss"]),
+    ("M2", "nmos", {"w": 1.0, "l": 20, "ng": 1}, ["middle", "middle", "gate", "vss"]),
     # pull-down folded into units that alternate ends, so each inner node joins its pair at one end
     ("R1", "rhigh", {"w": 0.5, "l": 250}, ["gate", "pull1"]),
     ("R2", "rhigh", {"w": 0.5, "l": 250}, ["pull2", "pull1"]),
@@ -316,11 +316,11 @@ CLAMP_DRIVE = [
     ("R6", "rhigh", {"w": 0.5, "l": 250}, ["pull6", "pull5"]),
     ("R7", "rhigh", {"w": 0.5, "l": 250}, ["pull6", "pull7"]),
     ("R8", "rhigh", {"w": 0.5, "l": 250}, ["vss", "pull7"]),
-    ("CC", "cmim", {"w": 19, "l": 19}, ["rail", "gate"]),
+    ("CC", "pmos", {"w": 11, "l": 11, "ng": 1}, ["rail", "gate", "rail", "rail"]),
     ("CH", "cmim", {"w": 10, "l": 10}, ["rail", "hold"]),
     ("MH", "nmos", {"w": 10, "l": 1, "ng": 1}, ["gate", "hold", "vss", "vss"]),
     ("MI", "nmos", {"w": 10, "l": 1, "ng": 1}, ["hold", "sense", "vss", "vss"]),
-    ("CS", "cmim", {"w": 6.8, "l": 6.8}, ["rail", "sense"]),
+    ("CS", "cmim", {"w": 7.2, "l": 7.2}, ["rail", "sense"]),
     ("RS", "rhigh", {"w": 0.5, "l": 185}, ["sense", "middle"]),
 ]
 CLAMP_SHUNT = [

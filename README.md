@@ -188,7 +188,7 @@ open items (signoff/pending), and SIGNOFF FAIL means that something else failed.
 |---|---|---|
 | lmatch | rfin vss | the shunt cmim of the L-match (74 fF) |
 | multiplier | rfin rail vss | four stages of two 50/0.5 um sg13_hv_pmos diodes (six fingers, source on the inner strips), 3 pF coupling and storage cmim |
-| clamp_drive | rail gate vss | two long diode-connected sg13_hv_nmos from the rail to the shunt gate, a 5.6 Mohm rhigh pull-down, a rail-to-gate cmim and a gate hold for the charge from zero |
+| clamp_drive | rail gate vss | two long diode-connected sg13_hv_nmos from the rail to the shunt gate, a 5.6 Mohm rhigh pull-down, a rail-to-gate sg13_hv_pmos gate capacitor and a gate hold for the charge from zero |
 | clamp_shunt | rail gate vss | the 500/0.6 um sg13_hv_nmos shunt, drawn apart so that the clamp loop can be broken at its gate |
 | reference | rail vss vref vbn | beta multiplier in weak inversion on rppd with start-up, vref = Vgs + I R near 0.85 V |
 | divider | rail vss vdiv pg | 20 Mohm rhigh divider, tap 4/7, a switched leg for hysteresis |

@@ -91,8 +91,8 @@ into 50 kohm, and about a third at ss into 1 Mohm (Error budget).
 | block | area (um2) | view |
 |---|---|---|
 | multiplier | 22081 | drawn, extracted |
-| clamp_drive | 28051 | drawn, extracted |
-| clamp_shunt | 1526.5 | drawn, extracted |
+| clamp_drive | 25719 | drawn, extracted |
+| clamp_shunt | 1544.2 | drawn, extracted |
 
 The reference, divider, comparator and lmatch cmim are not drawn yet.
 

@@ -196,15 +196,16 @@ and the clampstab bench gives the phase margin of the replacement.
 The first clamp's gate relaxed over 30 to 100 us, because a 2000 um shunt's gate (about 2 pF in
 subthreshold) was moved by a stack biased at tens of nanoamps. The multiplier gives under 0.4 mA at
 +10 dBm once the rail is above 2.9 V, so the shunt is now 500/0.6 um, the stack devices are 1.25/30
-um in strong inversion, and the pull-down is 5.6 Mohm, which sets 50 to 150 nA in the stack and lets
-the gate settle in a few microseconds. The rail-to-gate cmim is 0.54 pF. The slope-triggered boost
-is gone. The gate hold is released on a slow charge by the stack's middle node and on a fast rise
-by a 54 fF cmim onto its sense node. The shunt is a cell of its own (clamp_shunt), so that the
-clampstab bench can break the loop at its gate with a two-injection probe. The overdrive bench now
-runs 15 us, and alfrec.stress gives no figure from a run whose rail still moves at its end.
+and 1/20 um in strong inversion, and the pull-down is 5.6 Mohm, which sets 50 to 150 nA in the stack
+and lets the gate settle in a few microseconds. The rail-to-gate capacitance is 0.54 pF, the gate
+oxide of an 11/11 um HV PMOS. The slope-triggered boost is gone. The gate hold is released on a slow
+charge by the stack's middle node and on a fast rise by a 7.2 um square cmim onto its sense node.
+The shunt is a cell of its own (clamp_shunt), so that the clampstab bench can break the loop at its
+gate with a two-injection probe. The overdrive bench now runs 15 us, and alfrec.stress gives no
+figure from a run whose rail still moves at its end.
 
-Whole sign-off run of this revision, extracted core (the charge at ss from its own `signoff sim`
-run, see the README):
+Whole sign-off run of the rework, extracted core, with a 1.25/30 um lower stack device, a 0.54 pF
+cmim from rail to gate and a 6.8 um sense cmim (the charge at ss from its own `signoff sim` run):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -310,7 +311,7 @@ merges Magic's finger-by-finger transistors into one device a drawn transistor, 
 time a simulated microsecond of the RF benches from 30 to 39 CPU-seconds to about 22. In this revision both configurations of the drawn blocks ended SIGNOFF
 PASS (zero DRC errors, LVS matched). In the clamp_drive cell each Metal4 net track runs only between
 its own terminals, and the 5.6 Mohm pull-down is folded into eight 250 um units that alternate ends,
-so the cell is 28051 um2 and no net runs beside another along the resistors (record of attempts for
+so the cell is 25719 um2 and no net runs beside another along the resistors (record of attempts for
 clamp_p10dbm). `make plots` redraws the layout picture from build/gds.
 
 ### Latch-up ties, the shunt's current path and the rule script
@@ -334,7 +335,7 @@ PWell:block, as in the kit's deck; the ties are Activ in pSD. The script grows t
 | cell | N+ outside wells (um2) | beyond 20 um | farthest from a tie (um) | violations |
 |---|---|---|---|---|
 | clamp_shunt | 505.00 | 0.00 | 9.55 | 0 |
-| clamp_drive | 110.30 | 0.00 | 14.50 | 0 |
+| clamp_drive | 92.63 | 0.00 | 10.33 | 0 |
 | multiplier | none | | | 0 |
 
 On the shunt as first drawn it reports 383.80 um2 beyond 20 um and 58.00 um at the farthest. Both
