@@ -53,10 +53,12 @@ idle-split: setup extract
 # zero at ss_bcs, where the clamp's knee is highest
 CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
 crossings: setup extract
+	@status=0; \
 	signoff sim benches/crossings/crossings.toml block_multiplier block_clamp clampleak refstart pgthresh \
-		iq decay --corner $(CROSSINGS) --samples 0 --out build/crossings
+		iq decay --corner $(CROSSINGS) --samples 0 --out build/crossings || status=1; \
 	signoff sim benches/crossings/crossings.toml overdrive --corner ss_bcs --samples 0 \
-		--out build/crossings-overdrive
+		--out build/crossings-overdrive || status=1; \
+	exit $$status
 
 # Drive the clamp through a harvester's steps: +10 dBm cut to -10 dBm, and a -5 dBm charge from zero
 sequences: setup extract

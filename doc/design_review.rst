@@ -296,3 +296,8 @@ netlists, layout and waveforms.
      - serious
      - refstart loads the front end, and a fill charges vbn below the operating point.
      - ref_startup, ref_startup_mc
+   * - L5
+     - +10 dBm from zero took the rail to 3.355 V at ss with bcs passives.
+     - serious
+     - XCC is HV PMOS gate oxide, tracking the shunt's gate; XM2 smaller and wider; XCS 7.2 um.
+     - overdrive at ss_bcs (``make crossings``).

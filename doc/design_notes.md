@@ -254,27 +254,30 @@ the input removed and dropped.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| stepdown, rail before the cut (V) | 2.919 | 3.112 | 2.708 |
-| stepdown, lowest rail after the cut (V) | 2.534 | 2.738 | 2.288 |
-| stepdown, settled rail at 30 us (V) | 2.557 | 2.760 | 2.307 |
-| -5 dBm charge, settled rail (V) | 2.699 | 2.920 | 2.449 |
-| -5 dBm charge, t_settle (us) | 2.05 | 2.68 | 2.99 |
-| -5 dBm charge, t_pg (us) | 1.98 | 2.35 | 1.64 |
+| stepdown, rail before the cut (V) | 2.889 | 3.093 | 2.670 |
+| stepdown, lowest rail after the cut (V) | 2.447 | 2.535 | 2.232 |
+| stepdown, settled rail at 30 us (V) | 2.534 | 2.737 | 2.281 |
+| -5 dBm charge, settled rail (V) | 2.676 | 2.899 | 2.422 |
+| -5 dBm charge, t_settle (us) | 6.14 | 6.19 | 7.17 |
+| -5 dBm charge, t_pg (us) | 1.99 | 2.38 | 1.74 |
 
-The stepdown figures are from scratch runs of the stepdown bench with the charge bench's 34 ps
-largest step (`signoff sim` at each corner, schematic reference, divider and comparator, extracted
-core, before the regulator was added). The -5 dBm figures at ff are from `make sequences`, and those
-at tt and ss from scratch runs of the same clamp with the reference before its last start-up change
-(`signoff sim signoff/alfrec.toml charge --at pin_dbm=-5`). After the cut the shunt still carries
-the +10 dBm current for a moment, so the rail falls 20 to 23 mV below its -10 dBm value, with pg
-high throughout. At ss it comes back to within 1 mV of its settled level about 11 us after the cut.
+The figures are from `signoff sim` runs of both benches at each corner on the circuits of bcc0d92
+(extracted multiplier and clamp, the other blocks schematic, regulator included), the runs that
+`make sequences` makes. After the cut the rail falls below its settled -10 dBm value and stays there
+for some microseconds, 87 mV at tt around 11 us and 202 mV at ss around 16 us, before it settles
+(by 20 us at tt and 25 us at ss); pg stays high throughout. The shunt gate meanwhile sits at its DC
+value for the rail (0.46 V at tt, 0.46 to 0.51 V at ss), where the shunt is off, so the clamp is not
+what holds the rail down; in block runs of the clamp alone, fed from a +10 dBm-like source and then
+from 3.8 V through 200 kohm, the rail falls 16 to 23 mV below its settled value after the cut.
+Which block draws the rest was not run down. The -5 dBm charge settles within 7.2 us at every
+corner; the earlier runs of this table, with no regulator in the front end, settled within 3 us.
 
 The bench first ran without the charge bench's 34 ps largest step, and at ss the rail then settled
 at 2.643 V, 0.12 V below the 2.760 V of a charge from zero. The charge bench with the same steps
 settles at 2.644 V, and with the 34 ps limit both settle at 2.7595 V, so the step leaves no history
 in the circuit. With 137 ps steps even two 0 V sense sources in the block rails moved the rail by
-83 mV, which shows that those runs were not converged. At -5 dBm the rail settles within 3 us at
-every corner, where the first clamp took 30 us.
+83 mV, which shows that those runs were not converged. The first clamp took 30 us to settle at
+-5 dBm.
 
 ## Power-good on a decaying rail (design review C1 and C3)
 
@@ -352,33 +355,40 @@ open items.
 ## Crossings of the specification's ranges
 
 `make crossings` runs each block's shortest bench once at the crossings that the specification's
-ranges allow (benches/crossings/crossings.toml, extracted multiplier and clamp, no mismatch). The
-crossings are ss_cold_high (ss, 0 C, 3.3 V, wcs passives), ff_hot_low (ff, 70 C, 1.8 V, bcs),
-ss_bcs (ss, 0 C, 1.8 V, bcs) and ff_wcs (ff, 70 C, 3.3 V, wcs). The rows of that configuration
-carry the specification's and the project's limits. Figures of the run of this revision:
+ranges allow (benches/crossings/crossings.toml, extracted multiplier and clamp, no mismatch), and
+the +10 dBm overdrive bench at ss_bcs alone, where the clamp's knee is highest. The crossings are
+ss_cold_high (ss, 0 C, 3.3 V, wcs passives), ff_hot_low (ff, 70 C, 1.8 V, bcs), ss_bcs (ss, 0 C,
+1.8 V, bcs) and ff_wcs (ff, 70 C, 3.3 V, wcs). The rows of that configuration carry the
+specification's and the project's limits. Figures of the run of this revision:
 
 | figure | limit | ss_cold_high | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
 | multiplier alone, rail (V) | at least 0.45 | 0.530 | 1.003 | 0.514 | 1.020 |
-| clamp alone, rail at 100 uA (V) | at most 3.3 | 3.007 | 2.547 | 3.153 | 2.398 |
-| clamp leakage at 1.8 V (nA) | at most 200 | 14.4 | 85.0 | 19.0 | 146.4 |
-| reference start-up, 10 us ramp (V) | at most 1.25 | 1.362, missed | 0.837 | 0.920 | 1.213 |
+| clamp alone, rail at 100 uA (V) | at most 3.3 | 2.984 | 2.519 | 3.125 | 2.375 |
+| clamp leakage at 1.8 V (nA) | at most 200 | 14.9 | 94.1 | 19.8 | 169.3 |
+| +10 dBm from zero, highest rail (V) | at most 3.3 | not run | not run | 3.264 | not run |
+| +10 dBm from zero, largest device voltage (V) | at most 3.6 | not run | not run | 3.265 | not run |
+| reference start-up, 10 us ramp (V) | at most 1.25 | 1.361, missed | 0.837 | 0.919 | 1.213 |
 | reference start-up, 1 ms ramp (V) | at most 1.25 | 0.909 | 0.853 | 0.919 | 0.837 |
-| pg rising threshold (V) | 1.25 to 1.75 | 1.558 | 1.425 | 1.590 | 1.388 |
-| pg hysteresis (mV) | at least 100 | 159.9 | 145.5 | 162.4 | 142.5 |
-| rail at pg release on a decay (V) | at least 1.2 | 1.349 | 1.229 | 1.371 | 1.204 |
-| current at the crossing's rail, no input (nA) | printed only | 1.28 mA | 923.7 | 694.5 | 8.02 mA |
+| pg rising threshold (V) | 1.25 to 1.75 | 1.558 | 1.424 | 1.589 | 1.388 |
+| pg hysteresis (mV) | at least 100 | 159.9 | 145.3 | 162.2 | 142.0 |
+| rail at pg release on a decay (V) | at least 1.2 | 1.349 | 1.229 | 1.372 | 1.204 |
+| current at the crossing's rail, no input (nA) | printed only | 1.47 mA | 932.7 | 695.2 | 8.55 mA |
 
 The reference's start-up misses its row at ss_cold_high, where the rail climbs at 0.33 V/us with
 slow, cold devices. The fast kick pulls vbp to about 20 mV at a 0.9 V rail, the fill and the
 recovery of vbp then carry vbn 80 mV past its final value, and the core's slowest modes (R1 with its
 own capacitance at nsrc, R2 with vref's) take about 0.8 us to settle. The row is on the list of open
 items with its recorded attempts (ref_startup_ss_cold_high, attempts 1 to 3). Every other row holds.
-The refstart bench loads the reference with the whole front end, regulator included. The pg release
-at ff_wcs keeps only 4 mV of margin over 1.2 V, because fast devices with slow passives put the
-falling threshold at its lowest. The current at 3.3 V is the clamp conducting, as designed. The
-923.7 nA at ff_hot_low, regulator included, is above the 700 nA that the specification sets at
-2.0 V and typical only, so it is given for the record.
+The refstart bench loads the reference with the whole front end, regulator included. At +10 dBm
+from zero the ss_bcs rail reaches 3.05 V within 0.3 us, rises without overshoot to 3.249 V by 7 us
+and holds 3.249 to 3.252 V (means over 0.1 us) to the end of the 15 us run; the highest value
+carries the 915 MHz ripple. ss_cold_high has the same devices and passives as the sign-off's ss corner, and the ff
+crossings set the knee lower, so the overdrive bench is not run there. The pg release at ff_wcs
+keeps only 4 mV of margin over 1.2 V, because fast devices with slow passives put the falling
+threshold at its lowest. The current at 3.3 V is the clamp conducting, as designed. The 932.7 nA at
+ff_hot_low, regulator included, is above the 700 nA that the specification sets at 2.0 V and
+typical only, so it is given for the record.
 
 ## Rail model
 
@@ -491,6 +501,18 @@ block runs were then settled side by side by scratch runs of the same procedure 
 slow_block_run from equal steps, up to twelve runs), and the `modelrecord` bench, given 150 minutes,
 started from them. The front end at ss took three extrapolations (0.00419, 0.00402 and 0.00407 V
 at the end of its check runs).
+
+With the clamp's rail-to-gate capacitor drawn as HV PMOS gate oxide (design failures, below), the
+recorded ss state at -20 dBm checked with its rail falling 1.4 uV/us, past the 3.5 us check's band
+(1 % of 4 mV over 30 us), and the CI run of bcc0d92 gave no model_err_m20dbm at ss. The recorder's
+extrapolations from its 12 us runs did not converge there (3.12, 3.40 and 7.27 mV after a first run
+that ended at 4.013 mV): from below the rail rose toward about 3.75 mV with a time constant near
+20 us, while from 4.02 mV it fell only about 1.2 uV/us, which one fixed point of the rail and the
+pump nodes alone does not fit.
+The ss states of the point were recorded again (`python3 -m alfrec.model --low --record` at ss, then
+`--merge`), starting from the state at the end of that first 12 us run, which checked at 1.3 uV/us:
+4.017 mV against the model's 3.728 mV, 7.20 %. The same run settled the ss block runs near turn-on
+again; their rails moved by at most 1.1 %.
 
 ### The model's own figures
 
@@ -738,6 +760,7 @@ Each entry gives what was seen, its cause and the fix.
 | pce bench | The first product pce run gave 9.4 % where the sweep gave 12.2 % for the same diodes. | The multiplier's 20 fF rfin wire load detuned the match designed without it. | The series inductor went from 66 nH to 59 nH (11.9 % in a scratch L sweep of 58 to 67 nH), and the run was lengthened to 8 us so that its window is settled. |
 | clamp | The -5 dBm charge crept from 2.90 V at 2 us to 2.645 V at 45 us, and overdrive ended still rising 16 mV/us. | A 2000 um shunt's gate moved by a stack at tens of nanoamps. | A 500 um shunt, a stronger stack and pull-down, and no figure from a run whose end still moves. |
 | clamp | +10 dBm from zero reaches 3.396 V at ss (extracted). | The gate hold releases at a 2.4 V rail on a 17 V/us rise, because the drawn net tracks loaded sense. | Tracks between their own terminals and XCS 6.8 um (record of attempts for clamp_p10dbm). 3.140 V at ss. |
+| clamp | +10 dBm from zero reached 3.355 V at ss_bcs (ss, 0 C, bcs passives; crossings configuration, extracted), above 3.3 V for 2.2 us, then about 3.28 V. | The knee is highest there: low rhigh drives more current through the stack for a given shunt gate. The rail rose 65 mV past its settled value after the hold's release, because the cmim XCC is 10 % small with bcs passives while the shunt's gate is not, and XM2's 37.5 um2 gate on middle made the stack lag. In block runs of the drawn clamp (8 V through 13 kohm into 28 pF) XCC at its typical value cut that to 18 mV. | XCC the gate oxide of an 11/11 um HV PMOS, XM2 1/20 um (the knee 28 mV lower, 1.8 V leakage at ff_wcs 169 against 146 nA), XCS 7.2 um. 3.264 V at ss_bcs without overshoot (make crossings). |
 | divider | vdiv/rail read 0.730 on a decaying rail against 0.634 static, and pg released near 0.9 V. | The rhigh legs' own capacitance, about 70 fF a unit. | Speed-up cmims across both legs. |
 | comparator | pg released 2.7 us after vdiv crossed vref. | A 38 nA tail and a hold cmim on the first stage's output. | A 220 nA tail, the hold moved to the second stage. |
 | reference | ref_startup at the 10 us ramp read 1.47 V (tt) and 1.74 V (ss). | Four times the gate load on vbn from long-channel copies in the comparator. | 1 um long copies. |
