@@ -883,7 +883,7 @@ def regulator_hold(rail):
     it sent the loop to full drive and vout to 1.7 V at the release."""
     if rail < REGULATOR_HELD_ABOVE:
         return ""
-    return f"Vtimer htimer 0 {rail:.6f}\nStimer htimer xfe.xreg.timer release 0 hold"
+    return f"Vtimer htimer 0 {rail:.6f}\nStimer htimer xfe.xreg.xcore.timer release 0 hold"
 
 
 def frontend_deck(simulator, name, point, nodes, stop):

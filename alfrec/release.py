@@ -46,14 +46,14 @@ def main(argv=None):
     parser.add_argument("--freq", type=float, default=915e6, help="RF frequency in Hz")
     parser.add_argument("--vout", action="store_true",
                         help="also give the regulated output at the release, and 10 us after the "
-                             "regulator turns off, from v(vout) and v(xfe.xreg.en)")
+                             "regulator turns off, from v(vout) and v(xfe.xreg.xcore.en)")
     args = parser.parse_args(argv)
     if args.rf_on is not None and args.rf_on <= args.rf_off:
         raise MeasurementError("the RF must come back after it goes away")
 
     # read and check that the run outlasts the dropout
     wave = waveform.read(args.data, ["v(rail)", "v(pg)"]
-                         + (["v(vout)", "v(xfe.xreg.en)"] if args.vout else []))
+                         + (["v(vout)", "v(xfe.xreg.xcore.en)"] if args.vout else []))
     last_event = args.rf_off if args.rf_on is None else args.rf_on
     wave.require_until(last_event + charge.DIP_WINDOW, "the rail after the RF changes")
     time, rail, pg = wave.time, wave["v(rail)"], wave["v(pg)"]
@@ -84,7 +84,7 @@ def main(argv=None):
     figure("vrelease", vrelease)
     if args.vout:
         figure("vout_release", waveform.interpolate(time, wave["v(vout)"], release_instant))
-        vout_after_off(time, rail, wave["v(xfe.xreg.en)"], wave["v(vout)"], args.rf_off)
+        vout_after_off(time, rail, wave["v(xfe.xreg.xcore.en)"], wave["v(vout)"], args.rf_off)
     if args.rf_on is None:
         return 0
 

@@ -35,11 +35,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(rail) v(pg) v(vout) v(xfe.xreg.en)
+save v(rail) v(pg) v(vout) v(xfe.xreg.xcore.en)
 
 * Run past the regulator's turn-off by the 10 us in which vout must be emptied
 tran 137p 26u
-linearize v(rail) v(pg) v(vout) v(xfe.xreg.en)
-wrdata decay.dat v(rail) v(pg) v(vout) v(xfe.xreg.en)
+linearize v(rail) v(pg) v(vout) v(xfe.xreg.xcore.en)
+wrdata decay.dat v(rail) v(pg) v(vout) v(xfe.xreg.xcore.en)
 .endc
 .end

@@ -18,12 +18,12 @@ Cpg pg 0 20f
 
 .control
 set num_threads=1
-save v(rail) v(supply) i(vrail) v(pg) v(vout) v(xfe.xreg.en)
+save v(rail) v(supply) i(vrail) v(pg) v(vout) v(xfe.xreg.xcore.en)
 tran 100n 400u
 meas tran iq_amps avg i(vrail) from=350u to=400u
 let iq_on_na = -iq_amps*1e9
 echo "iq_on_na = $&iq_on_na"
-meas tran en_end find v(xfe.xreg.en) at=400u
+meas tran en_end find v(xfe.xreg.xcore.en) at=400u
 meas tran vout_end find v(vout) at=400u
 .endc
 .end

@@ -33,11 +33,13 @@ save v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.gate)
 + v(xfe.xcomp.pgslow) v(xfe.xcomp.second) v(xfe.xcomp.tail) v(xfe.xdiv.lower1) v(xfe.xdiv.lower2)
 + v(xfe.xdiv.lower3) v(xfe.xdiv.pgb) v(xfe.xdiv.tap) v(xfe.xdiv.upper1) v(xfe.xdiv.upper2)
 + v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1) v(xfe.xmult.b2)
-+ v(xfe.xmult.b3) v(xfe.xref.bump) v(xfe.xref.kick) v(xfe.xref.nsrc) v(xfe.xref.vbp) v(xfe.xref.short) v(xfe.xref.fillb)
-+ v(xfe.xref.vgate) v(vout) v(xfe.xreg.adapt) v(xfe.xreg.dmirror) v(xfe.xreg.drain)
-+ v(xfe.xreg.dtail) v(xfe.xreg.en) v(xfe.xreg.enb) v(xfe.xreg.fb) v(xfe.xreg.gate) v(xfe.xreg.lag)
-+ v(xfe.xreg.lagbias) v(xfe.xreg.lagsrc) v(xfe.xreg.low) v(xfe.xreg.mirror) v(xfe.xreg.sense)
-+ v(xfe.xreg.sensesrc) v(xfe.xreg.tail) v(xfe.xreg.tap) v(xfe.xreg.timer) v(xfe.xreg.timersrc)
++ v(xfe.xmult.b3) v(xfe.xref.bump) v(xfe.xref.kick) v(xfe.xref.nsrc) v(xfe.xref.vbp)
++ v(xfe.xref.short) v(xfe.xref.fillb) v(xfe.xref.vgate) v(vout) v(xfe.xreg.xcore.adapt)
++ v(xfe.xreg.xcore.dmirror) v(xfe.xreg.xcore.dtail) v(xfe.xreg.xcore.en) v(xfe.xreg.xcore.enb)
++ v(xfe.xreg.xcore.fb) v(xfe.xreg.gate) v(xfe.xreg.xcore.lag) v(xfe.xreg.xcore.lagbias)
++ v(xfe.xreg.xcore.lagsrc) v(xfe.xreg.xcore.low) v(xfe.xreg.xcore.mirror) v(xfe.xreg.xcore.sense)
++ v(xfe.xreg.xcore.sensesrc) v(xfe.xreg.xcore.tail) v(xfe.xreg.xcore.tap) v(xfe.xreg.xcore.timer)
++ v(xfe.xreg.xcore.timersrc)
 tran 137p 15u 0 34p
 rusage totcputime
 wrdata overdrive.dat v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(xfe.xclamp.gate)
@@ -48,10 +50,12 @@ wrdata overdrive.dat v(rail) v(rfin) v(pg) v(xfe.vbn) v(xfe.vdiv) v(xfe.vref) v(
 + v(xfe.xcomp.pgslow) v(xfe.xcomp.second) v(xfe.xcomp.tail) v(xfe.xdiv.lower1) v(xfe.xdiv.lower2)
 + v(xfe.xdiv.lower3) v(xfe.xdiv.pgb) v(xfe.xdiv.tap) v(xfe.xdiv.upper1) v(xfe.xdiv.upper2)
 + v(xfe.xmult.a1) v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1) v(xfe.xmult.b2)
-+ v(xfe.xmult.b3) v(xfe.xref.bump) v(xfe.xref.kick) v(xfe.xref.nsrc) v(xfe.xref.vbp) v(xfe.xref.short) v(xfe.xref.fillb)
-+ v(xfe.xref.vgate) v(vout) v(xfe.xreg.adapt) v(xfe.xreg.dmirror) v(xfe.xreg.drain)
-+ v(xfe.xreg.dtail) v(xfe.xreg.en) v(xfe.xreg.enb) v(xfe.xreg.fb) v(xfe.xreg.gate) v(xfe.xreg.lag)
-+ v(xfe.xreg.lagbias) v(xfe.xreg.lagsrc) v(xfe.xreg.low) v(xfe.xreg.mirror) v(xfe.xreg.sense)
-+ v(xfe.xreg.sensesrc) v(xfe.xreg.tail) v(xfe.xreg.tap) v(xfe.xreg.timer) v(xfe.xreg.timersrc)
++ v(xfe.xmult.b3) v(xfe.xref.bump) v(xfe.xref.kick) v(xfe.xref.nsrc) v(xfe.xref.vbp)
++ v(xfe.xref.short) v(xfe.xref.fillb) v(xfe.xref.vgate) v(vout) v(xfe.xreg.xcore.adapt)
++ v(xfe.xreg.xcore.dmirror) v(xfe.xreg.xcore.dtail) v(xfe.xreg.xcore.en) v(xfe.xreg.xcore.enb)
++ v(xfe.xreg.xcore.fb) v(xfe.xreg.gate) v(xfe.xreg.xcore.lag) v(xfe.xreg.xcore.lagbias)
++ v(xfe.xreg.xcore.lagsrc) v(xfe.xreg.xcore.low) v(xfe.xreg.xcore.mirror) v(xfe.xreg.xcore.sense)
++ v(xfe.xreg.xcore.sensesrc) v(xfe.xreg.xcore.tail) v(xfe.xreg.xcore.tap) v(xfe.xreg.xcore.timer)
++ v(xfe.xreg.xcore.timersrc)
 .endc
 .end

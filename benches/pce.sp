@@ -29,17 +29,21 @@ option numdgt=7
 save v(rail) v(pg) v(vout) v(xfe.vbn) v(xfe.vref) v(xfe.xcomp.first) v(xfe.xcomp.mirror)
 + v(xfe.xcomp.second) v(xfe.xcomp.pgslow) v(xfe.xcomp.pgbar) v(xfe.xdiv.pgb) v(xfe.xmult.a1)
 + v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1) v(xfe.xmult.b2) v(xfe.xmult.b3)
-+ v(xfe.xref.kick) v(xfe.xref.vbp) v(xfe.xref.short) v(xfe.xref.fillb) v(xfe.xreg.adapt) v(xfe.xreg.dmirror) v(xfe.xreg.drain)
-+ v(xfe.xreg.dtail) v(xfe.xreg.en) v(xfe.xreg.enb) v(xfe.xreg.fb) v(xfe.xreg.gate) v(xfe.xreg.lag)
-+ v(xfe.xreg.lagbias) v(xfe.xreg.lagsrc) v(xfe.xreg.low) v(xfe.xreg.mirror) v(xfe.xreg.sense)
-+ v(xfe.xreg.sensesrc) v(xfe.xreg.tail) v(xfe.xreg.tap) v(xfe.xreg.timer) v(xfe.xreg.timersrc)
++ v(xfe.xref.kick) v(xfe.xref.vbp) v(xfe.xref.short) v(xfe.xref.fillb) v(xfe.xreg.xcore.adapt)
++ v(xfe.xreg.xcore.dmirror) v(xfe.xreg.xcore.dtail) v(xfe.xreg.xcore.en) v(xfe.xreg.xcore.enb)
++ v(xfe.xreg.xcore.fb) v(xfe.xreg.gate) v(xfe.xreg.xcore.lag) v(xfe.xreg.xcore.lagbias)
++ v(xfe.xreg.xcore.lagsrc) v(xfe.xreg.xcore.low) v(xfe.xreg.xcore.mirror) v(xfe.xreg.xcore.sense)
++ v(xfe.xreg.xcore.sensesrc) v(xfe.xreg.xcore.tail) v(xfe.xreg.xcore.tap) v(xfe.xreg.xcore.timer)
++ v(xfe.xreg.xcore.timersrc)
 tran 137p 8u 6.9u 34p
 wrdata pce.dat v(rail) v(pg) v(vout) v(xfe.vbn) v(xfe.vref) v(xfe.xcomp.first) v(xfe.xcomp.mirror)
 + v(xfe.xcomp.second) v(xfe.xcomp.pgslow) v(xfe.xcomp.pgbar) v(xfe.xdiv.pgb) v(xfe.xmult.a1)
 + v(xfe.xmult.a2) v(xfe.xmult.a3) v(xfe.xmult.a4) v(xfe.xmult.b1) v(xfe.xmult.b2) v(xfe.xmult.b3)
-+ v(xfe.xref.kick) v(xfe.xref.vbp) v(xfe.xref.short) v(xfe.xref.fillb) v(xfe.xreg.adapt) v(xfe.xreg.dmirror) v(xfe.xreg.drain)
-+ v(xfe.xreg.dtail) v(xfe.xreg.en) v(xfe.xreg.enb) v(xfe.xreg.fb) v(xfe.xreg.gate) v(xfe.xreg.lag)
-+ v(xfe.xreg.lagbias) v(xfe.xreg.lagsrc) v(xfe.xreg.low) v(xfe.xreg.mirror) v(xfe.xreg.sense)
-+ v(xfe.xreg.sensesrc) v(xfe.xreg.tail) v(xfe.xreg.tap) v(xfe.xreg.timer) v(xfe.xreg.timersrc)
++ v(xfe.xref.kick) v(xfe.xref.vbp) v(xfe.xref.short) v(xfe.xref.fillb) v(xfe.xreg.xcore.adapt)
++ v(xfe.xreg.xcore.dmirror) v(xfe.xreg.xcore.dtail) v(xfe.xreg.xcore.en) v(xfe.xreg.xcore.enb)
++ v(xfe.xreg.xcore.fb) v(xfe.xreg.gate) v(xfe.xreg.xcore.lag) v(xfe.xreg.xcore.lagbias)
++ v(xfe.xreg.xcore.lagsrc) v(xfe.xreg.xcore.low) v(xfe.xreg.xcore.mirror) v(xfe.xreg.xcore.sense)
++ v(xfe.xreg.xcore.sensesrc) v(xfe.xreg.xcore.tail) v(xfe.xreg.xcore.tap) v(xfe.xreg.xcore.timer)
++ v(xfe.xreg.xcore.timersrc)
 .endc
 .end

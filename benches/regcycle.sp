@@ -32,7 +32,7 @@ tran 0.2u 1.2m 0 20n
 
 * pg from its first assertion to the end, and the regulator's enable edges
 meas tran t_pg when v(pg)=0.9 rise=1
-meas tran t_third_on when v(xreg.en)=1.0 rise=3
+meas tran t_third_on when v(xreg.xcore.en)=1.0 rise=3
 let t_high = t_pg + 2e-6
 meas tran pg_min min v(pg) from=$&t_high to=1.2m
 meas tran rail_min min v(rail) from=$&t_pg to=1.2m

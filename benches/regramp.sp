@@ -33,9 +33,9 @@ set wr_vecnames
 tran 0.2u 4.2m 0 50n
 
 * Enable on the way up, off and pg's release on the way down
-meas tran t_on when v(xreg.en)=1.0 rise=1
+meas tran t_on when v(xreg.xcore.en)=1.0 rise=1
 meas tran von find v(rail) at=t_on
-meas tran t_off when v(xreg.en)=0.9 fall=1
+meas tran t_off when v(xreg.xcore.en)=0.9 fall=1
 meas tran voff find v(rail) at=t_off
 meas tran t_pgfall when v(pg)=0.7 fall=1
 meas tran vpgfall find v(rail) at=t_pgfall
@@ -47,7 +47,7 @@ let near_off = voff + 0.02
 meas tran vout_near_off find v(vout) when v(rail)=$&near_off fall=1
 
 * Keep the sweep for the datasheet's plot
-linearize v(rail) v(vout) v(pg) v(xreg.en)
-wrdata regramp.dat v(rail) v(vout) v(pg) v(xreg.en)
+linearize v(rail) v(vout) v(pg) v(xreg.xcore.en)
+wrdata regramp.dat v(rail) v(vout) v(pg) v(xreg.xcore.en)
 .endc
 .end

@@ -36,7 +36,7 @@ tran 0.2u 560u 0 0.2u
 
 * Soft start from the enable edge: time to 1.122 V, highest vout, and the regulator's largest
 * current from the rail over 1 us, from a uniform 0.2 us grid
-meas tran t_en when v(xreg.en)=1.0 rise=1
+meas tran t_en when v(xreg.xcore.en)=1.0 rise=1
 meas tran t_ready when v(vout)=1.122 rise=1
 let t_soft_us = (t_ready - t_en)*1e6
 echo "t_soft_us = $&t_soft_us"
@@ -58,7 +58,7 @@ let vout_drift_mv = abs(vout_second - vout_first)*1000
 echo "vout_drift_mv = $&vout_drift_mv"
 
 * Turn-off: from the enable falling to vout below 0.1 V
-meas tran t_dis when v(xreg.en)=0.6 fall=1
+meas tran t_dis when v(xreg.xcore.en)=0.6 fall=1
 meas tran t_low when v(vout)=0.1 fall=1
 let t_off_us = (t_low - t_dis)*1e6
 echo "t_off_us = $&t_off_us"

@@ -301,3 +301,8 @@ netlists, layout and waveforms.
      - serious
      - XCC is HV PMOS gate oxide, tracking the shunt's gate; XM2 smaller and wider; XCS 7.2 um.
      - overdrive at ss_bcs (``make crossings``).
+   * - L6
+     - The regulator's netlist held Vprobe, an ideal 0 V source, as the stability bench's probe.
+     - moderate
+     - The pass device is a cell of its own; regstab breaks the loop between its drain and vout.
+     - tests/test_cells.py; reg_stability.

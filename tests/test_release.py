@@ -43,7 +43,7 @@ def regulated(time, rail, off_level=1.7, tau=2e-6):
     off = release_instant(off_level)
     enable = np.where(rail > off_level, rail, 0.0)
     vout = np.where(rail > off_level, 1.2, 1.2 * np.exp(-(time - off) / tau))
-    return {"v(vout)": vout, "v(xfe.xreg.en)": enable}
+    return {"v(vout)": vout, "v(xfe.xreg.xcore.en)": enable}
 
 
 def test_decay_gives_vout_at_release_and_after_the_turn_off(wrdata, measure):

@@ -193,3 +193,4 @@ open items (signoff/pending), and SIGNOFF FAIL means that something else failed.
 | reference | rail vss vref vbn | beta multiplier in weak inversion on rppd with start-up, vref = Vgs + I R near 0.85 V |
 | divider | rail vss vdiv pg | 20 Mohm rhigh divider, tap 4/7, a switched leg for hysteresis |
 | comparator | rail vss vdiv vref vbn pg | NMOS-input stage, second stage and inverter, pg a rail-to-vss level |
+| regulator | rail vss vref vbn vout | regulator_core (enable window on the rail, error amplifier with its divider from vout, soft start and its timer, 20 pF on vout, vout pull-down) driving regulator_pass, the 4/1 um sg13_hv_pmos pass device in ten fingers, a cell of its own so that the stability bench can break the loop at its drain |
