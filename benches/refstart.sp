@@ -18,7 +18,7 @@ CRAIL rail 0 10p
 CPG pg 0 20f
 
 * Run half a ramp longer to let vref settle
-.tran {tramp/2000} {1.5*tramp + 20u} 0 {tramp/2000}
+.tran {tramp/4000} {1.5*tramp + 20u} 0 {tramp/4000}
 
 .control
 set num_threads=1

@@ -368,7 +368,7 @@ specification's and the project's limits. Figures of the run of this revision:
 | clamp leakage at 1.8 V (nA) | at most 200 | 14.9 | 94.1 | 19.8 | 169.3 |
 | +10 dBm from zero, highest rail (V) | at most 3.3 | not run | not run | 3.264 | not run |
 | +10 dBm from zero, largest device voltage (V) | at most 3.6 | not run | not run | 3.265 | not run |
-| reference start-up, 10 us ramp (V) | at most 1.25 | 1.361, missed | 0.837 | 0.919 | 1.213 |
+| reference start-up, 10 us ramp (V) | at most 1.25 | 1.361, missed | 0.837 | 0.919 | 1.214 |
 | reference start-up, 1 ms ramp (V) | at most 1.25 | 0.909 | 0.853 | 0.919 | 0.837 |
 | pg rising threshold (V) | 1.25 to 1.75 | 1.558 | 1.424 | 1.589 | 1.388 |
 | pg hysteresis (mV) | at least 100 | 159.9 | 145.3 | 162.2 | 142.0 |
@@ -722,6 +722,7 @@ Each entry gives what was seen, its cause and the fix.
 | block | what was seen | cause | fix |
 |---|---|---|---|
 | pgthresh bench | A run stopped with "timestep too small" at a pg edge: gear with 0.5 us steps at ss samples 5 and 36, with 200 ns at ss 27, with 100 ns at tt 31, and trap at ss 6. Gear with 50 ns steps ran every sample, at about seven times the CPU time. | The bench's rail was held only through its 1 kohm source, and pg's edges couple onto it through the comparator's cmims (XCB, XCS) and the divider's XCU, which moves the supply of every stage in the loop at once. This is the likely cause, not a proven one: with the 10 pF, trap still stops at 2 of 40 ss samples. | The rail carries the specification's 10 pF, as in the front end. Gear with 0.5 us steps ran all 40 samples at each of ss, tt and ff. |
+| refstart bench | At the 1 ms ramp, ss mismatch sample 19 stopped with "timestep too small" at the inductor's inner node (xseries.mid) as pg asserted (CI run of 08aeb4e, after the regulator's pass device moved to the end of the netlist and the regulator drew new mismatch values). | Gear with 0.5 us steps did not get through pg's regenerative edge, which also moves the terminated input through the pump. | 0.25 us steps (tramp/4000), as in the threshold bench. The sample runs, and the refstart figures at the corners and crossings move by at most 0.7 mV (ff, 10 us ramp: 1.1439 to 1.1446 V). |
 | model | Block runs of the multiplier from nodes preset in equal steps still moved by 1 to 30 % between the halves of their last 0.4 us. | The pump's slowest internal mode lasts microseconds at a few microamps, and equal steps are not its loaded state. | Each run is repeated from each node's mean extrapolated to its geometric limit, until the halves agree. |
 | model | At 2.2 V amplitude the rail held through 10 kohm rose to 6.3 V. | Hundreds of microamps across the holding resistor. | 300 ohm above 1.4 V amplitude. |
 | model | The fit stopped as ill-conditioned at 0.3 V amplitude (tt, ss) and 0.4 V (ss). | Below turn-on the two loads carry under a nanoamp to a few nanoamps. | Such an amplitude counts as no output, with V0 zero. |
