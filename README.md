@@ -34,9 +34,12 @@ the extracted core (Alfrec datasheet, Rail model). The worst corner is given. Th
 regulator. With the regulator in the front end, the rail at -10 dBm and ss settles at 2.754 V in
 24.54 us (charge bench at ss, `signoff sim signoff/alfrec.toml charge --corner ss --at
 pin_dbm=-10`, schematic regulator), because the regulator charges its own 20 pF after its enable,
-and the idle current at 2.0 V is 686.3 nA (iq bench at tt), with the regulator on at that rail.
-The reference start-up rows and that idle current are from the clean-clone CI run of 998f22e
-(56 minutes), whose refstart bench loads the reference with the whole front end.
+and the idle current at 2.0 V is 688.0 nA (iq bench at tt), with the regulator on at that rail.
+The reference start-up rows (its refstart bench loads the reference with the whole front end),
+model_err_m20dbm, pg_rise_mc, pg_hyst_mc, that idle current and the clamp's rows (clamp_p10dbm,
+stress_p10dbm, clamp_leak, clamp_stability, clamp_step_p10dbm, stress_step_p10dbm,
+clamp_step_overshoot, clamp_leak_mc) are from the clean-clone CI run of 47c384e (48 minutes), with
+the clamp as drawn now.
 
 | row | limit | figure | worst corner | view | status |
 |---|---|---|---|---|---|
@@ -45,16 +48,16 @@ The reference start-up rows and that idle current are from the clean-clone CI ru
 | main_tt | at most 30 us (t_pg) | 3.17 us | tt | extracted core | met |
 | main | at most 30 us (t_pg) | 3.92 us | ss | extracted core | met |
 | pce_m10dbm | at least 15 % | 11.73 % | tt | extracted core | open |
-| clamp_p10dbm | at most 3.3 V | 3.140 V | ss | extracted core | met |
-| stress_p10dbm | at most 3.6 V | 3.140 V | ss | extracted core | met |
+| clamp_p10dbm | at most 3.3 V | 3.115 V | ss | extracted core | met |
+| stress_p10dbm | at most 3.6 V | 3.115 V | ss | extracted core | met |
 | pg_rise | 1.25 to 1.75 V | 1.558 V (ss), 1.425 V (ff) | ss, ff | schematic | met |
 | pg_hyst | at least 100 mV | 145.5 mV | ff | schematic | met |
-| pg_rise_mc (40 samples, ss) | 1.25 to 1.75 V | 1.483 to 1.630 V | ss | schematic | met |
-| pg_hyst_mc (40 samples, ss) | at least 100 mV | 153.3 mV | ss | schematic | met |
+| pg_rise_mc (40 samples, ss) | 1.25 to 1.75 V | 1.475 to 1.624 V | ss | schematic | met |
+| pg_hyst_mc (40 samples, ss) | at least 100 mV | 152.9 mV | ss | schematic | met |
 | iq_2v0 | at most 700 nA | 572.9 nA | tt | extracted core | met |
-| clamp_leak | at most 200 nA | 85.0 nA | ff | extracted clamp | met |
-| ref_startup | at most 1.25 V | 1.144 V | ff, 10 us ramp | schematic | met |
-| clamp_stability | at least 45 deg | 100.3 deg | ss, 1 mA | extracted clamp | met |
+| clamp_leak | at most 200 nA | 94.1 nA | ff | extracted clamp | met |
+| ref_startup | at most 1.25 V | 1.145 V | ff, 10 us ramp | schematic | met |
+| clamp_stability | at least 45 deg | 101.3 deg | ff, 1 mA | extracted clamp | met |
 | model_agreement | at most 10 % | 0.99 % | tt | model against extracted core | met |
 | rail_m14dbm (stretch) | at least 1.8 V | 1.058 V | ss | extracted core | missed |
 | pce_m8dbm (stretch) | at least 25 % | 16.40 % | tt | extracted core | missed |
@@ -63,17 +66,17 @@ The project's own rows in the same run:
 
 | row | limit | figure | worst corner |
 |---|---|---|---|
-| clamp_step_p10dbm | at most 3.3 V | 3.153 V | ss |
-| stress_step_p10dbm | at most 3.6 V | 3.153 V | ss |
-| clamp_step_overshoot | at most 20 % | 0.03 % | ff, 100 uA |
-| clamp_leak_mc (20 samples, ff) | at most 200 nA | 87.7 nA | ff |
+| clamp_step_p10dbm | at most 3.3 V | 3.134 V | ss |
+| stress_step_p10dbm | at most 3.6 V | 3.134 V | ss |
+| clamp_step_overshoot | at most 20 % | 0.92 % | ss, 10 uA |
+| clamp_leak_mc (20 samples, ff) | at most 200 nA | 96.8 nA | ff |
 | pg_release_decay | at least 1.2 V | 1.226 V | ff |
 | pg_release_dropout | at least 1.2 V | 1.226 V | ff |
 | pg_reassert_dropout | at least 1.25 V | 1.897 V | ff |
-| ref_startup_mc (20 samples, ss) | at most 1.25 V | 1.148 V | ss, 10 us ramp |
+| ref_startup_mc (20 samples, ss) | at most 1.25 V | 1.125 V | ss, 10 us ramp |
 | pg_dip_m10dbm | at most 50 mV | 3.23 mV | ss |
 | model_err_50k (model against extracted core, -10 dBm, 50 kohm) | at most 10 % | 0.86 % | ff |
-| model_err_m20dbm (model against extracted core, -20 dBm, 1 Mohm) | at most 10 % | 8.85 % | ss |
+| model_err_m20dbm (model against extracted core, -20 dBm, 1 Mohm) | at most 10 % | 7.07 % | ss |
 | model_rail_m10dbm (model, -10 dBm, 1 Mohm) | at least 1.8 V | 2.309 V | ff |
 | model_sensitivity (model, 1.8 V into 1 Mohm) | at most -10 dBm | -12.78 dBm | tt |
 
@@ -99,12 +102,14 @@ whole front end come from the sign-off run.
 | reg_cycle_pg (-12 dBm Thevenin, 5 uA) | at least 1.0 V | 1.456 V | ff | met |
 | reg_cycle_count (third enable) | at most 1.2 ms | 0.048 ms | ss | met |
 | reg_supply_m10dbm (-10 dBm Thevenin, 5 uA) | 1.122 to 1.278 V | 1.144 V | ff | met |
-| iq_2v0_regulator (front end at 2.0 V, regulator on) | at most 700 nA | 689.8 nA | tt | met |
+| iq_2v0_regulator (front end at 2.0 V, regulator on) | at most 700 nA | 691.4 nA | tt | met |
 
-The soft start's current row is on signoff/pending after its recorded attempts (Alfrec design
-notes, Regulated output). reg_vout_mc, settled vout over 40 mismatch samples at ss with 5 uA, is
-also open: 1.2803 V against 1.278 V in the run of 998f22e, with a mean of 1.237 V and a sigma of
-22.6 mV.
+The soft start's current row is on signoff/pending after its recorded attempts (Alfrec design notes,
+Regulated output). reg_vout_mc, settled vout over 40 mismatch samples at ss with 5 uA, met in the
+clean-clone CI run of 47c384e: 1.184 to 1.2775 V against 1.122 to 1.278 V, with a mean of 1.237 V and
+a sigma of 22.6 mV. The upper limit lies 1.8 sigma above the mean, so another set of 40 draws can
+miss it; the regulator's pass device, now a cell of its own, draws its mismatch after the rest of
+the regulator, which gave this set.
 
 The drawn blocks have their own configurations. `signoff run signoff/clamp.toml` and `signoff run
 signoff/multiplier.toml` ended SIGNOFF PASS in the same run: zero DRC errors, LVS matched, and the
@@ -131,10 +136,11 @@ the settled rail (vrail), the settling time (t_settle_us) and the time at which 
 
     make demo
 
-Run the tests that CI runs: the measurement and model tests, the layout and extraction of the
-core, the whole sign-off of every configuration in signoff/ and the list of open items. On a clean
-clone of 9ec34f7 it took 34.7 minutes on 8 cores (1882 s for the rows), over the 30 minutes that CI
-allows, because every RF run takes about 1.8 times as long with the regulator in the front end:
+Run the tests that CI runs: the measurement and model tests, the layout and extraction of the core,
+the whole sign-off of every configuration in signoff/ and the list of open items. On a clean clone
+of 47c384e it took 48.4 minutes on 8 cores (2625 s for the front end's rows), over the 30 minutes
+that CI allows, because every RF run takes about 1.8 times as long with the regulator in the front
+end:
 
     make test
 
@@ -153,7 +159,7 @@ what CI has no time for:
 | `make sweep-width` | the diode width sweep through the L-match | about 3 minutes (not timed again) |
 | `make power-split` | the power split at tt into 50 kohm and at ss into 1 Mohm | not timed; 16 us of the front end, about 8 minutes at 30 CPU-seconds a microsecond |
 | `make idle-split` | the idle current of each block at tt, at 2.0 V with the regulator on (iqblocks bench) | about 10 seconds |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | not timed |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, and +10 dBm from zero at ss_bcs | about 6 minutes, then 19 for the +10 dBm run |
 | `make sequences` | the step from +10 to -10 dBm at each corner and the -5 dBm charge | not timed; 180 us of the front end, about 90 minutes at 30 CPU-seconds a microsecond |
 
 ## What you need
@@ -178,7 +184,7 @@ open items (signoff/pending), and SIGNOFF FAIL means that something else failed.
 | layout/ | core.py draws the multiplier and the clamp with the kit's PCells, wells.py adds the n-well junctions to the extracted netlists |
 | benches/ | ngspice testbenches, the model's block-run decks (benches/model), the inductor model (benches/models) and the width sweep (benches/sweeps) |
 | alfrec/ | measurements (settling and power-good time, efficiency, threshold and hysteresis, reference start-up, device stress with substrate estimates), the rail model with its sweep and power-good yield, and the demo |
-| tests/ | pytest tests of the measurements on synthetic waveforms (inputs in tests/cases) |
+| tests/ | pytest tests of the measurements on synthetic waveforms, of the layout rule script, and of the product netlists, which must hold no ideal element (inputs in tests/cases) |
 | signoff/ | the sign-off configurations (alfrec, and the drawn multiplier and clamp), the locked limits and the open items |
 | doc/ | the datasheet, the design notes, the design review and the plots with their scripts |
 

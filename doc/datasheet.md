@@ -27,17 +27,17 @@ comparator drive pg high once the rail passes about 1.5 V.
 
 Each block's idle current at tt, input off, comes from the iqblocks bench (`make idle-split`), which
 feeds every block through its own sense source, at 2.0 V with the regulator on and no load (run on
-the circuits of 998f22e):
+the circuits of bcc0d92):
 
 | block | 2.0 V, regulator on (nA) |
 |---|---|
 | reference | 233.4 |
 | comparator | 204.6 |
 | divider | 100.4 |
-| clamp | 40.3 |
+| clamp | 41.9 |
 | multiplier | 0.002 |
 | regulator | 107.9 |
-| front end | 686.5 |
+| front end | 688.1 |
 
 The bench's first phase, at 1.8 V, gives no figures, because the regulator turns on between 1.61
 and 1.78 V and is not off there.
@@ -104,9 +104,11 @@ schematics with the kit's junction areas and estimated wire loads. The corners a
 (0 C, resistors and capacitors wcs) and ff (70 C, resistors and capacitors bcs). Margin is given
 against the specification's limit at the worst corner. That run predates the regulator. With the
 regulator in the front end, the rail at -10 dBm and ss settles at 2.754 V in 24.54 us (charge bench
-at ss, schematic regulator), and the idle current at 2.0 V is 686.3 nA (iq bench at tt), with the
-regulator on at that rail. The reference start-up rows and that idle current are from the
-clean-clone CI run of 998f22e, whose refstart bench loads the reference with the whole front end.
+at ss, schematic regulator), and the idle current at 2.0 V is 688.0 nA (iq bench at tt), with the
+regulator on at that rail. The reference start-up rows (the refstart bench loads the reference with
+the whole front end), model_err_m20dbm, pg_rise_mc, pg_hyst_mc, that idle current and the clamp's
+rows (clamp_p10dbm, stress_p10dbm, clamp_leak, clamp_stability and the project's clamp rows below)
+are from the clean-clone CI run of 47c384e, with the clamp as drawn now.
 
 | row | limit | tt | ss | ff | margin | view |
 |---|---|---|---|---|---|---|
@@ -114,16 +116,16 @@ clean-clone CI run of 998f22e, whose refstart bench loads the reference with the
 | settling at -10 dBm (settle_m10dbm) | at most 30 us | 7.55 us | 10.03 us | 6.67 us | 19.97 us | extracted core |
 | time to pg at -10 dBm (main_tt, main) | at most 30 us | 3.17 us | 3.92 us | 2.56 us | 26.08 us | extracted core |
 | efficiency at -10 dBm, 50 kohm (pce_m10dbm) | at least 15 % | 11.73 % | | | -3.27 %, unmet | extracted core |
-| rail at +10 dBm (clamp_p10dbm) | at most 3.3 V | 2.937 V | 3.140 V | 2.723 V | 0.160 V | extracted core |
-| device stress at +10 dBm (stress_p10dbm) | at most 3.6 V | 2.938 V | 3.140 V | 2.728 V | 0.460 V | extracted core |
+| rail at +10 dBm (clamp_p10dbm) | at most 3.3 V | 2.909 V | 3.115 V | 2.691 V | 0.185 V | extracted core |
+| device stress at +10 dBm (stress_p10dbm) | at most 3.6 V | 2.910 V | 3.115 V | 2.842 V | 0.485 V | extracted core |
 | pg rising threshold (pg_rise) | 1.25 to 1.75 V | 1.490 V | 1.558 V | 1.425 V | 0.175 V | schematic |
 | pg hysteresis (pg_hyst) | at least 100 mV | 150.5 mV | 159.9 mV | 145.5 mV | 45.5 mV | schematic |
-| pg rising threshold, 40 mismatch samples (pg_rise_mc) | 1.25 to 1.75 V | | 1.483 to 1.630 V | | 0.120 V | schematic |
-| pg hysteresis, 40 mismatch samples (pg_hyst_mc) | at least 100 mV | | at least 153.3 mV | | 53.3 mV | schematic |
+| pg rising threshold, 40 mismatch samples (pg_rise_mc) | 1.25 to 1.75 V | | 1.475 to 1.624 V | | 0.126 V | schematic |
+| pg hysteresis, 40 mismatch samples (pg_hyst_mc) | at least 100 mV | | at least 152.9 mV | | 52.9 mV | schematic |
 | quiescent current at 2.0 V (iq_2v0) | at most 700 nA | 572.9 nA | | | 127.1 nA | extracted core |
-| clamp leakage at 1.8 V (clamp_leak) | at most 200 nA | 25.9 nA | 14.4 nA | 85.0 nA | 115.0 nA | extracted clamp |
-| reference start-up, 10 us ramp (ref_startup) | at most 1.25 V | 0.855 V | 1.087 V | 1.144 V | 0.106 V | schematic |
-| clamp phase margin, 10 uA to 1 mA (clamp_stability) | at least 45 deg | 101.5 deg | 100.3 deg | 103.1 deg | 55.3 deg | extracted clamp |
+| clamp leakage at 1.8 V (clamp_leak) | at most 200 nA | 26.8 nA | 14.9 nA | 94.1 nA | 105.9 nA | extracted clamp |
+| reference start-up, 10 us ramp (ref_startup) | at most 1.25 V | 0.855 V | 1.087 V | 1.145 V | 0.105 V | schematic |
+| clamp phase margin, 10 uA to 1 mA (clamp_stability) | at least 45 deg | 101.5 deg | 101.7 deg | 101.3 deg | 56.3 deg | extracted clamp |
 | model against transistors, -10 dBm, 1 Mohm (model_agreement) | at most 10 % | 0.99 % | 0.02 % | 0.05 % | 9.01 % | model against extracted core |
 | rail at -14 dBm (rail_m14dbm, stretch) | at least 1.8 V | 1.267 V | 1.058 V | 1.565 V | missed | extracted core |
 | efficiency at -8 dBm (pce_m8dbm, stretch) | at least 25 % | 16.40 % | | | missed | extracted core |
@@ -132,17 +134,17 @@ The project holds further rows of its own, in the same run:
 
 | row | limit | tt | ss | ff | view |
 |---|---|---|---|---|---|
-| highest rail when +10 dBm follows a charged rail (clamp_step_p10dbm) | at most 3.3 V | 2.959 V | 3.153 V | 2.742 V | extracted core |
-| device stress in the same step (stress_step_p10dbm) | at most 3.6 V | 2.961 V | 3.153 V | 2.747 V | extracted core |
-| clamp overshoot on a current step (clamp_step_overshoot) | at most 20 % | 0 % | 0 % | 0.03 % | extracted clamp |
-| clamp leakage, 20 mismatch samples at ff (clamp_leak_mc) | at most 200 nA | | | 83.2 to 87.7 nA | extracted clamp |
+| highest rail when +10 dBm follows a charged rail (clamp_step_p10dbm) | at most 3.3 V | 2.923 V | 3.134 V | 2.691 V | extracted core |
+| device stress in the same step (stress_step_p10dbm) | at most 3.6 V | 3.063 V | 3.134 V | 2.840 V | extracted core |
+| clamp overshoot on a current step (clamp_step_overshoot) | at most 20 % | 0 % | 0.92 % | 0 % | extracted clamp |
+| clamp leakage, 20 mismatch samples at ff (clamp_leak_mc) | at most 200 nA | | | 91.3 to 96.8 nA | extracted clamp |
 | rail at pg release, RF removed (pg_release_decay) | at least 1.2 V | 1.288 V | 1.345 V | 1.226 V | extracted core |
 | rail at pg release, 10 us dropout (pg_release_dropout) | at least 1.2 V | 1.288 V | 1.345 V | 1.226 V | extracted core |
 | rail at pg reassertion after the dropout (pg_reassert_dropout) | at least 1.25 V | 1.976 V | 1.969 V | 1.897 V | extracted core |
-| reference start-up, 20 mismatch samples at ss (ref_startup_mc) | at most 1.25 V | | 1.148 V | | schematic |
+| reference start-up, 20 mismatch samples at ss (ref_startup_mc) | at most 1.25 V | | 1.125 V | | schematic |
 | rail dip as pg asserts (pg_dip_m10dbm) | at most 50 mV | 2.94 mV | 3.23 mV | 2.91 mV | extracted core |
 | model against transistors, -10 dBm, 50 kohm (model_err_50k) | at most 10 % | 0.16 % | 0.57 % | 0.86 % | model against extracted core |
-| model against transistors, -20 dBm, 1 Mohm (model_err_m20dbm) | at most 10 % | 6.43 % | 8.85 % | 3.71 % | model against extracted core |
+| model against transistors, -20 dBm, 1 Mohm (model_err_m20dbm) | at most 10 % | 5.42 % | 7.07 % | 2.86 % | model against extracted core |
 | model's rail, -10 dBm, 1 Mohm (model_rail_m10dbm) | at least 1.8 V | 2.532 V | 2.759 V | 2.309 V | model |
 | model's sensitivity for 1.8 V into 1 Mohm (model_sensitivity) | at most -10 dBm | -12.78 dBm | -13.14 dBm | -13.00 dBm | model |
 
@@ -178,7 +180,8 @@ and the highest off level is 1.60 V, so 5 uA for 100 us needs about 0.7 nF.
 The figures below are from `signoff sim signoff/alfrec.toml` runs of the regulator's benches
 (regstab, regramp, regstatic, regstep, regcycle, iqreg) at each corner on the committed regulator,
 schematic, with the reference, divider and comparator beside it. The rail is held or fed from a
-Thevenin source as each row names.
+Thevenin source as each row names. iq_2v0_regulator, which runs the whole front end, is from the
+clean-clone CI run of 47c384e.
 
 | row | limit | tt | ss | ff | margin |
 |---|---|---|---|---|---|
@@ -197,7 +200,7 @@ Thevenin source as each row names.
 | pg through the cycling, -12 dBm Thevenin, 5 uA (reg_cycle_pg) | at least 1.0 V | 1.51 V | 1.57 V | 1.46 V | 0.46 V |
 | third enable in the same run (reg_cycle_count) | at most 1.2 ms | 0.036 ms | 0.048 ms | 0.029 ms | 1.15 ms |
 | vout, -10 dBm Thevenin, 5 uA (reg_supply_m10dbm) | 1.122 to 1.278 V | 1.190 V | 1.241 V | 1.144 V | 22 mV |
-| front end at 2.0 V with the regulator on (iq_2v0_regulator) | at most 700 nA | 689.8 nA | | | 10.2 nA |
+| front end at 2.0 V with the regulator on (iq_2v0_regulator) | at most 700 nA | 691.4 nA | | | 8.6 nA |
 
 The soft start's current is missed and stays on the open items after its recorded attempts
 (Alfrec design notes, Regulated output). A limit on vref over a precision poly resistor moves by
@@ -307,7 +310,7 @@ least -12 dBm of available power for a reliable pg at the slow corner.
 | row | limit | best figure | status |
 |---|---|---|---|
 | pce_m10dbm | at least 15 % | 11.65 % at tt in the run of 998f22e (11.96 % in the fourth recorded attempt) | unmet after four recorded attempts |
-| reg_vout_mc | 1.122 to 1.278 V | 1.2803 V at ss, sample 26 of 40, in the run of 998f22e | unmet, on the open items |
+| reg_soft_current | at most 3 uA | 3.71 uA at ff (regstatic, schematic) | unmet after four recorded attempts |
 | rail_m14dbm (stretch) | at least 1.8 V | 1.058 V at ss | missed, gates nothing |
 | pce_m8dbm (stretch) | at least 25 % | 16.40 % at tt | missed, gates nothing |
 
