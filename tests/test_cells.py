@@ -13,27 +13,12 @@ import re
 
 import pytest
 
+from alfrec.stress import logical_lines, split_params, tokens
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = sorted(glob.glob(os.path.join(ROOT, "cells", "*.spice")))
 CASES = os.path.join(ROOT, "tests", "cases", "cells")
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
-
-
-def statements(path):
-    """The netlist's lines with continuations joined and comments dropped, with line numbers."""
-    joined = []
-    with open(path, "r", encoding="ascii") as stream:
-        for number, line in enumerate(stream, 1):
-            text = line.split(";", 1)[0].rstrip()
-            if not text.strip() or text.lstrip().startswith("*"):
-                continue
-            if text.startswith("+"):
-                if not joined:
-                    raise ValueError(f"{path}:{number}: continuation with nothing before it")
-                joined[-1][1] += " " + text[1:]
-                continue
-            joined.append([number, text.strip()])
-    return joined
 
 
 def kit_subcircuits():
@@ -57,7 +42,7 @@ def kit_subcircuits():
 def defined(paths):
     names = set()
     for path in paths:
-        for _, text in statements(path):
+        for text in logical_lines(path, title=False):
             found = SUBCKT.match(text)
             if found:
                 names.add(found.group(1).lower())
@@ -67,20 +52,20 @@ def defined(paths):
 def ideal_elements(path, known):
     """Each element of the netlist that is not an instance of a known subcircuit."""
     found = []
-    for number, text in statements(path):
+    for text in logical_lines(path, title=False):
         if text.startswith("."):
             continue
-        words = text.split()
+        words = tokens(text)
         name = words[0]
         if name[0].lower() != "x":
-            found.append(f"{os.path.basename(path)}:{number}: {name} is not an instance of a kit "
-                         f"device or product cell")
+            found.append(f"{os.path.basename(path)}: {name} is not an instance of a kit device or "
+                         f"product cell")
             continue
-        nodes_and_model = [word for word in words[1:] if "=" not in word]
-        model = nodes_and_model[-1].lower() if nodes_and_model else ""
+        positional, _ = split_params(words[1:])
+        model = positional[-1].lower() if positional else ""
         if model not in known:
-            found.append(f"{os.path.basename(path)}:{number}: {name} instances {model or 'nothing'}, "
-                         f"which neither the kit nor the product defines")
+            found.append(f"{os.path.basename(path)}: {name} instances {model or 'nothing'}, which "
+                         f"neither the kit nor the product defines")
     return found
 
 
@@ -102,4 +87,4 @@ def test_cell_holds_no_ideal_element(path, known):
 def test_planted_cell_is_caught(known):
     path = os.path.join(CASES, "ideal_elements.spice")
     found = ideal_elements(path, known | defined([path]))
-    assert [line.split(":")[1] for line in found] == ["9", "10", "11", "12", "13", "14"]
+    assert [line.split()[1] for line in found] == ["Vprobe", "Iload", "Bamp", "Eamp", "Sswitch", "R1"]

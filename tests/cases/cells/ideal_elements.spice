@@ -1,6 +1,6 @@
 * Deliberate test case: a cell with ideal elements, which the product-cell check must report
-* Lines 9 to 14 each hold one element that no product cell may hold; the kit device and the
-* instance of this file's own subcircuit are allowed.
+* Vprobe, Iload, Bamp, Eamp, Sswitch and R1 are elements that no product cell may hold; the kit
+* device and the instance of this file's own subcircuit are allowed.
 .subckt probe_cell a b c vss
 XMN a b c vss sg13_hv_nmos w=1u l=1u ng=1
 Xinner a vss inner_cell
