@@ -6,8 +6,8 @@
 * turn-off.
 
 * Bring the rail to vrail, hold it, and drop it to 1.2 V at 500 us
-* The hold outlasts the soft start and the release of its current limit, and the divider's
-* feed-forward settling after it, about 250 us at most.
+* The hold outlasts the soft start, the release of its current limit (at most about 290 us after
+* the enable, at ss on a 3.3 V rail) and the divider's feed-forward settling after it.
 .param vr={vrail}
 VRAIL source 0 PWL(0 0 10u {vr} 500u {vr} 501u 1.2 560u 1.2)
 VSENSE source rail 0

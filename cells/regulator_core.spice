@@ -99,7 +99,7 @@ XMREL sensesrc timer rail rail sg13_hv_pmos w=1u l=0.5u ng=1
 XMS3 sense gate sensesrc rail sg13_hv_pmos w=0.4u l=1u ng=1
 XRS sense vss vss rppd w=0.5u l=5800u b=0 m=1
 
-* Release the limit about 100 us after the enable
+* Release the limit 120 to 290 us after the enable, latest at ss on a 3.3 V rail
 * XRTM and XCT (20 Mohm, 5 pF) lift timer toward the rail. XMREL and XMLXS turn off near the rail
 * less 0.7 V, after the soft start at every corner. XMTS cuts XRTM while XMTR holds timer down, so
 * that the timer draws nothing while the regulator is off (90 nA at 1.8 V without it). Hung from en

@@ -306,3 +306,9 @@ netlists, layout and waveforms.
      - moderate
      - The pass device is a cell of its own; regstab breaks the loop between its drain and vout.
      - tests/test_cells.py; reg_stability.
+   * - L7
+     - Stale settling and idle figures; a 20 us reset that releases before the limit lifts; ff
+       figures at 5 uA run unloaded.
+     - moderate
+     - Current figures; a reset held 400 us after vout passes 1.08 V.
+     - The datasheet's Regulated output.

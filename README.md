@@ -24,43 +24,35 @@ rail. The front end runs from its own rail and has no supply pin.
 
 ## Results
 
-The figures below are from the whole sign-off run of `make test` on a clean clone of commit 26d205d
-(`signoff run signoff/alfrec.toml`, 8 cores, 1483 s for the rows, 27.3 minutes for all of CI). The
-corners are those of the specification: tt (27 C), ss (0 C, res and cap wcs) and ff (70 C, res and
-cap bcs). The multiplier and the clamp are simulated as extracted from their layout, with the n-well
-junctions added (`make extract`). The reference, divider, comparator and L-match cmim are schematic,
-with the kit's junction areas and estimated wire loads. The model rows compare the rail model with
-the extracted core (Alfrec datasheet, Rail model). The worst corner is given. That run predates the
-regulator. With the regulator in the front end, the rail at -10 dBm and ss settles at 2.754 V in
-24.54 us (charge bench at ss, `signoff sim signoff/alfrec.toml charge --corner ss --at
-pin_dbm=-10`, schematic regulator), because the regulator charges its own 20 pF after its enable,
-and the idle current at 2.0 V is 688.0 nA (iq bench at tt), with the regulator on at that rail.
-The reference start-up rows (its refstart bench loads the reference with the whole front end),
-model_err_m20dbm, pg_rise_mc, pg_hyst_mc, that idle current and the clamp's rows (clamp_p10dbm,
-stress_p10dbm, clamp_leak, clamp_stability, clamp_step_p10dbm, stress_step_p10dbm,
-clamp_step_overshoot, clamp_leak_mc) are from the clean-clone CI run of 47c384e (48 minutes), with
-the clamp as drawn now.
+The figures below are from the whole sign-off run of commit 224486c (`signoff run
+signoff/alfrec.toml`, 8 cores shared with other runs, 5853 s for the rows), with nothing on vout
+beyond the regulator's own 20 pF (Alfrec datasheet, Operating conditions). The corners are those of
+the specification: tt (27 C), ss (0 C, res and cap wcs) and ff (70 C, res and cap bcs). The
+multiplier and the clamp are simulated as extracted from their layout, with the n-well junctions
+added (`make extract`). The reference, divider, comparator, regulator and L-match cmim are
+schematic, with the kit's junction areas and estimated wire loads. The model rows compare the rail
+model with the extracted core (Alfrec datasheet, Rail model). The worst corner is given.
 
 | row | limit | figure | worst corner | view | status |
 |---|---|---|---|---|---|
-| rail_m10dbm | at least 1.8 V | 2.307 V | ff | extracted core | met |
-| settle_m10dbm | at most 30 us | 10.03 us | ss | extracted core | met |
-| main_tt | at most 30 us (t_pg) | 3.17 us | tt | extracted core | met |
-| main | at most 30 us (t_pg) | 3.92 us | ss | extracted core | met |
-| pce_m10dbm | at least 15 % | 11.73 % | tt | extracted core | open |
+| rail_m10dbm | at least 1.8 V | 2.281 V | ff | extracted core | met |
+| settle_m10dbm | at most 30 us | 24.45 us | ss | extracted core | met |
+| main_tt | at most 30 us (t_pg) | 3.48 us | tt | extracted core | met |
+| main | at most 30 us (t_pg) | 4.33 us | ss | extracted core | met |
+| pce_m10dbm | at least 15 % | 11.65 % | tt | extracted core | open |
 | clamp_p10dbm | at most 3.3 V | 3.115 V | ss | extracted core | met |
 | stress_p10dbm | at most 3.6 V | 3.115 V | ss | extracted core | met |
-| pg_rise | 1.25 to 1.75 V | 1.558 V (ss), 1.425 V (ff) | ss, ff | schematic | met |
-| pg_hyst | at least 100 mV | 145.5 mV | ff | schematic | met |
+| pg_rise | 1.25 to 1.75 V | 1.558 V (ss), 1.424 V (ff) | ss, ff | schematic | met |
+| pg_hyst | at least 100 mV | 145.3 mV | ff | schematic | met |
 | pg_rise_mc (40 samples, ss) | 1.25 to 1.75 V | 1.475 to 1.624 V | ss | schematic | met |
 | pg_hyst_mc (40 samples, ss) | at least 100 mV | 152.9 mV | ss | schematic | met |
-| iq_2v0 | at most 700 nA | 572.9 nA | tt | extracted core | met |
+| iq_2v0 | at most 700 nA | 688.0 nA | tt | extracted core | met |
 | clamp_leak | at most 200 nA | 94.1 nA | ff | extracted clamp | met |
 | ref_startup | at most 1.25 V | 1.145 V | ff, 10 us ramp | schematic | met |
 | clamp_stability | at least 45 deg | 101.3 deg | ff, 1 mA | extracted clamp | met |
-| model_agreement | at most 10 % | 0.99 % | tt | model against extracted core | met |
-| rail_m14dbm (stretch) | at least 1.8 V | 1.058 V | ss | extracted core | missed |
-| pce_m8dbm (stretch) | at least 25 % | 16.40 % | tt | extracted core | missed |
+| model_agreement | at most 10 % | 0.51 % (tt), no figure at ff | tt | model against extracted core | open |
+| rail_m14dbm (stretch) | at least 1.8 V | 1.246 V; no figure at ss (1.040 V at 36 us, still rising) | tt | extracted core | missed |
+| pce_m8dbm (stretch) | at least 25 % | 16.32 % | tt | extracted core | missed |
 
 The project's own rows in the same run:
 
@@ -70,52 +62,55 @@ The project's own rows in the same run:
 | stress_step_p10dbm | at most 3.6 V | 3.134 V | ss |
 | clamp_step_overshoot | at most 20 % | 0.92 % | ss, 10 uA |
 | clamp_leak_mc (20 samples, ff) | at most 200 nA | 96.8 nA | ff |
-| pg_release_decay | at least 1.2 V | 1.226 V | ff |
-| pg_release_dropout | at least 1.2 V | 1.226 V | ff |
-| pg_reassert_dropout | at least 1.25 V | 1.897 V | ff |
+| pg_release_decay | at least 1.2 V | 1.229 V | ff |
+| pg_release_dropout | at least 1.2 V | 1.229 V | ff |
+| pg_reassert_dropout | at least 1.25 V | 1.830 V | ff |
 | ref_startup_mc (20 samples, ss) | at most 1.25 V | 1.125 V | ss, 10 us ramp |
-| pg_dip_m10dbm | at most 50 mV | 3.23 mV | ss |
-| model_err_50k (model against extracted core, -10 dBm, 50 kohm) | at most 10 % | 0.86 % | ff |
+| pg_dip_m10dbm | at most 50 mV | 2.40 mV | ss |
+| model_err_50k (model against extracted core, -10 dBm, 50 kohm) | at most 10 % | 0.48 % (ss), no figure at ff (open) | ss |
 | model_err_m20dbm (model against extracted core, -20 dBm, 1 Mohm) | at most 10 % | 7.07 % | ss |
-| model_rail_m10dbm (model, -10 dBm, 1 Mohm) | at least 1.8 V | 2.309 V | ff |
-| model_sensitivity (model, 1.8 V into 1 Mohm) | at most -10 dBm | -12.78 dBm | tt |
+| model_rail_m10dbm (model, -10 dBm, 1 Mohm) | at least 1.8 V | 2.293 V | ff |
+| model_sensitivity (model, 1.8 V into 1 Mohm) | at most -10 dBm | -12.39 dBm | ss |
 
-The regulator's rows below are from `signoff sim signoff/alfrec.toml` runs of its benches at tt,
-ss and ff on the committed regulator (regstab, regramp, regstatic, regstep, regcycle and iqreg, schematic,
-with the reference, divider and comparator beside it). The mismatch rows and the rows that run the
-whole front end come from the sign-off run.
+The regulator's rows below are from the same run (regstab, regramp, regstatic, regstep, regcycle
+and iqreg, with the reference, divider and comparator beside the regulator). In regramp, regstatic
+and regcycle the logic takes its 5 uA 20 us after vout passes 1.15 V. At ff vout settles below 1.15 V, so the rows
+marked unloaded ran without the 5 uA there, and at -12 dBm the logic stays in reset at every corner
+(Alfrec datasheet, Regulated output).
 
 | row | limit | figure | worst corner | status |
 |---|---|---|---|---|
-| reg_stability (loads 0, 0.5 and 5 uA, 0 and 100 pF) | at least 45 deg | 48.1 deg | ff, 5 uA, own 20 pF only | met |
+| reg_stability (loads 0, 0.5 and 5 uA, 0 and 100 pF) | at least 45 deg | 48.0 deg | ff, 5 uA, own 20 pF only | met |
 | reg_enable | at most 2.2 V | 1.775 V (1.609 V at ff) | ss | met |
-| reg_off_margin | at least 150 mV | 208.8 mV | tt | met |
-| reg_headroom (20 mV above the off level, 5 uA) | at least 1.122 V | 1.133 V | ff | met |
-| reg_vout_static (0 and 5 uA, rail 2.3 and 3.3 V) | 1.122 to 1.278 V | 1.139 to 1.251 V | ff, ss | met |
-| reg_droop (0.5 to 5 uA in 100 ns) | at most 40 mV | 39.8 mV | ff | met |
+| reg_off_margin | at least 150 mV | 208.4 mV | tt | met |
+| reg_headroom (20 mV above the off level, 5 uA) | at least 1.122 V | 1.133 V (unloaded) | ff | met |
+| reg_vout_static (0 and 5 uA, rail 2.3 and 3.3 V) | 1.122 to 1.278 V | 1.139 to 1.251 V (ff at 5 uA unloaded) | ff, ss | met |
+| reg_droop (rail held at 2.0 V, 100 pF, 0.5 to 5 uA for 30 us) | at most 40 mV | 39.8 mV | ff | met |
 | reg_overshoot | at most 40 mV | 26.3 mV | ff | met |
-| reg_line_step (2.0 to 3.2 V in 50 ns) | at most 1.32 V | 1.263 V | ss | met |
-| reg_soft_time (130 pF) | at most 60 us | 59.0 us | ss | met |
+| reg_line_step (2.0 to 3.2 V in 50 ns) | at most 1.32 V | 1.264 V | ss | met |
+| reg_soft_time (130 pF) | at most 60 us | 58.9 us | ss | met |
 | reg_soft_peak | at most 1.32 V | 1.251 V | ss | met |
 | reg_soft_current | at most 3 uA | 3.71 uA (3.30 uA at ss) | ff | open |
 | reg_off_time | at most 10 us | 8.95 us | ss | met |
-| reg_cycle_pg (-12 dBm Thevenin, 5 uA) | at least 1.0 V | 1.456 V | ff | met |
-| reg_cycle_count (third enable) | at most 1.2 ms | 0.048 ms | ss | met |
-| reg_supply_m10dbm (-10 dBm Thevenin, 5 uA) | 1.122 to 1.278 V | 1.144 V | ff | met |
+| reg_cycle_pg (-12 dBm Thevenin, logic in reset) | at least 1.0 V | 1.456 V | ff | met |
+| reg_cycle_count (third enable) | at most 1.2 ms | 0.049 ms | ss | met |
+| reg_supply_m10dbm (-10 dBm Thevenin, 5 uA, vout at the end) | 1.122 to 1.278 V | 1.144 V (unloaded) | ff | met |
 | iq_2v0_regulator (front end at 2.0 V, regulator on) | at most 700 nA | 691.4 nA | tt | met |
 
 The soft start's current row is on signoff/pending after its recorded attempts (Alfrec design notes,
 Regulated output). reg_vout_mc, settled vout over 40 mismatch samples at ss with 5 uA, met in the
-clean-clone CI run of 47c384e: 1.184 to 1.2775 V against 1.122 to 1.278 V, with a mean of 1.237 V and
+same run: 1.184 to 1.2775 V against 1.122 to 1.278 V, with a mean of 1.237 V and
 a sigma of 22.6 mV. The upper limit lies 1.8 sigma above the mean, so another set of 40 draws can
 miss it; the regulator's pass device, now a cell of its own, draws its mismatch after the rest of
 the regulator, which gave this set.
 
 The drawn blocks have their own configurations. `signoff run signoff/clamp.toml` and `signoff run
-signoff/multiplier.toml` ended SIGNOFF PASS in the same run: zero DRC errors, LVS matched, and the
-block rows multiplier_rail and clamp_rail_100ua met at every corner. The three planted faults are
-caught: the layout fault (one diode's well on its source) by LVS, the comparator's pull-up on a
-mistyped net by pg_rise, and the L-match cmim at four times its size by model_rail_m10dbm (0.091 V at ss).
+signoff/multiplier.toml` ended SIGNOFF PASS in the clean-clone CI run of 47c384e, whose drawn cells
+are those of 224486c: zero DRC errors, LVS matched, and the block rows multiplier_rail and
+clamp_rail_100ua met at every corner. The layout fault (one diode's well on its source) was caught
+by LVS there. In the run of 224486c the circuit faults are caught: the comparator's pull-up on a
+mistyped net by pg_rise, the regulator's swapped inputs by reg_vout_static, and the L-match cmim at
+four times its size by model_rail_m10dbm (0.086 V at ss).
 
 ![Rail and pg at -10 dBm, tt](doc/plots/charge_tt.png)
 

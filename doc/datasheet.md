@@ -2,7 +2,7 @@
 
 Alfrec turns a 915 MHz signal from a 50 ohm antenna into a storage rail for a low-power chip and
 tells the chip when that rail is good, and a regulator supplies 1.2 V from it to the chip's logic.
-At -10 dBm of available power it charges 1 Mohm || 10 pF to at least 2.3 V at every corner, and a
+At -10 dBm of available power it charges 1 Mohm || 10 pF to at least 2.28 V at every corner, and a
 shunt clamp holds the rail below 3.3 V up to +10 dBm. It is
 built on IHP SG13G2 from HV devices only and has no supply pin: every block runs from the rail it
 makes.
@@ -76,6 +76,11 @@ and 1.78 V and is not off there.
 | load on pg | 20 fF |
 | load on vout | 0 to 5 uA, 0 to 100 pF beside the regulator's own 20 pF |
 
+The rail's figures hold with nothing on vout beyond its own 20 pF. A capacitor on vout delays the
+rail's settling, because the soft start draws its limit from the rail until vout is charged: with
+100 pF at tt and -10 dBm, vout is at 0.51 V at 30 us and the rail waits at 2.456 V against its
+2.534 V, so it settles beyond 30 us (failing; charge bench with 100 pF added on vout, on 224486c).
+
 ### External components
 
 | component | value | note |
@@ -98,37 +103,32 @@ The reference, divider, comparator and lmatch cmim are not drawn yet.
 
 ## Performance
 
-Unless noted, every figure is from the whole sign-off run of `make test` on a clean clone of commit
-26d205d, with the multiplier and clamp extracted from their layout and the other blocks as
-schematics with the kit's junction areas and estimated wire loads. The corners are tt (27 C), ss
-(0 C, resistors and capacitors wcs) and ff (70 C, resistors and capacitors bcs). Margin is given
-against the specification's limit at the worst corner. That run predates the regulator. With the
-regulator in the front end, the rail at -10 dBm and ss settles at 2.754 V in 24.54 us (charge bench
-at ss, schematic regulator), and the idle current at 2.0 V is 688.0 nA (iq bench at tt), with the
-regulator on at that rail. The reference start-up rows (the refstart bench loads the reference with
-the whole front end), model_err_m20dbm, pg_rise_mc, pg_hyst_mc, that idle current and the clamp's
-rows (clamp_p10dbm, stress_p10dbm, clamp_leak, clamp_stability and the project's clamp rows below)
-are from the clean-clone CI run of 47c384e, with the clamp as drawn now.
+Unless noted, every figure is from the whole sign-off run of commit 224486c (`signoff run
+signoff/alfrec.toml`), with the multiplier and clamp extracted from their layout, the other blocks
+as schematics with the kit's junction areas and estimated wire loads, and nothing on vout beyond
+the regulator's own 20 pF. The corners are tt (27 C), ss (0 C, resistors and capacitors wcs) and ff
+(70 C, resistors and capacitors bcs). Margin is given against the specification's limit at the
+worst corner.
 
 | row | limit | tt | ss | ff | margin | view |
 |---|---|---|---|---|---|---|
-| rail at -10 dBm, 1 Mohm (rail_m10dbm) | at least 1.8 V | 2.557 V | 2.759 V | 2.307 V | 0.507 V | extracted core |
-| settling at -10 dBm (settle_m10dbm) | at most 30 us | 7.55 us | 10.03 us | 6.67 us | 19.97 us | extracted core |
-| time to pg at -10 dBm (main_tt, main) | at most 30 us | 3.17 us | 3.92 us | 2.56 us | 26.08 us | extracted core |
-| efficiency at -10 dBm, 50 kohm (pce_m10dbm) | at least 15 % | 11.73 % | | | -3.27 %, unmet | extracted core |
+| rail at -10 dBm, 1 Mohm (rail_m10dbm) | at least 1.8 V | 2.534 V | 2.737 V | 2.281 V | 0.481 V | extracted core |
+| settling at -10 dBm (settle_m10dbm) | at most 30 us | 18.10 us | 24.45 us | 14.31 us | 5.55 us | extracted core |
+| time to pg at -10 dBm (main_tt, main) | at most 30 us | 3.48 us | 4.33 us | 2.79 us | 25.67 us | extracted core |
+| efficiency at -10 dBm, 50 kohm (pce_m10dbm) | at least 15 % | 11.65 % | | | -3.35 %, unmet | extracted core |
 | rail at +10 dBm (clamp_p10dbm) | at most 3.3 V | 2.909 V | 3.115 V | 2.691 V | 0.185 V | extracted core |
 | device stress at +10 dBm (stress_p10dbm) | at most 3.6 V | 2.910 V | 3.115 V | 2.842 V | 0.485 V | extracted core |
-| pg rising threshold (pg_rise) | 1.25 to 1.75 V | 1.490 V | 1.558 V | 1.425 V | 0.175 V | schematic |
-| pg hysteresis (pg_hyst) | at least 100 mV | 150.5 mV | 159.9 mV | 145.5 mV | 45.5 mV | schematic |
+| pg rising threshold (pg_rise) | 1.25 to 1.75 V | 1.488 V | 1.558 V | 1.424 V | 0.174 V | schematic |
+| pg hysteresis (pg_hyst) | at least 100 mV | 148.5 mV | 159.9 mV | 145.3 mV | 45.3 mV | schematic |
 | pg rising threshold, 40 mismatch samples (pg_rise_mc) | 1.25 to 1.75 V | | 1.475 to 1.624 V | | 0.126 V | schematic |
 | pg hysteresis, 40 mismatch samples (pg_hyst_mc) | at least 100 mV | | at least 152.9 mV | | 52.9 mV | schematic |
-| quiescent current at 2.0 V (iq_2v0) | at most 700 nA | 572.9 nA | | | 127.1 nA | extracted core |
+| quiescent current at 2.0 V, regulator on (iq_2v0) | at most 700 nA | 688.0 nA | | | 12.0 nA | extracted core |
 | clamp leakage at 1.8 V (clamp_leak) | at most 200 nA | 26.8 nA | 14.9 nA | 94.1 nA | 105.9 nA | extracted clamp |
 | reference start-up, 10 us ramp (ref_startup) | at most 1.25 V | 0.855 V | 1.087 V | 1.145 V | 0.105 V | schematic |
 | clamp phase margin, 10 uA to 1 mA (clamp_stability) | at least 45 deg | 101.5 deg | 101.7 deg | 101.3 deg | 56.3 deg | extracted clamp |
-| model against transistors, -10 dBm, 1 Mohm (model_agreement) | at most 10 % | 0.99 % | 0.02 % | 0.05 % | 9.01 % | model against extracted core |
-| rail at -14 dBm (rail_m14dbm, stretch) | at least 1.8 V | 1.267 V | 1.058 V | 1.565 V | missed | extracted core |
-| efficiency at -8 dBm (pce_m8dbm, stretch) | at least 25 % | 16.40 % | | | missed | extracted core |
+| model against transistors, -10 dBm, 1 Mohm (model_agreement) | at most 10 % | 0.51 % | 0.29 % | no figure, open | 9.49 % at tt | model against extracted core |
+| rail at -14 dBm (rail_m14dbm, stretch) | at least 1.8 V | 1.246 V | no figure (1.040 V at 36 us, still rising) | 1.540 V | missed | extracted core |
+| efficiency at -8 dBm (pce_m8dbm, stretch) | at least 25 % | 16.32 % | | | missed | extracted core |
 
 The project holds further rows of its own, in the same run:
 
@@ -138,15 +138,15 @@ The project holds further rows of its own, in the same run:
 | device stress in the same step (stress_step_p10dbm) | at most 3.6 V | 3.063 V | 3.134 V | 2.840 V | extracted core |
 | clamp overshoot on a current step (clamp_step_overshoot) | at most 20 % | 0 % | 0.92 % | 0 % | extracted clamp |
 | clamp leakage, 20 mismatch samples at ff (clamp_leak_mc) | at most 200 nA | | | 91.3 to 96.8 nA | extracted clamp |
-| rail at pg release, RF removed (pg_release_decay) | at least 1.2 V | 1.288 V | 1.345 V | 1.226 V | extracted core |
-| rail at pg release, 10 us dropout (pg_release_dropout) | at least 1.2 V | 1.288 V | 1.345 V | 1.226 V | extracted core |
-| rail at pg reassertion after the dropout (pg_reassert_dropout) | at least 1.25 V | 1.976 V | 1.969 V | 1.897 V | extracted core |
+| rail at pg release, RF removed (pg_release_decay) | at least 1.2 V | 1.292 V | 1.349 V | 1.229 V | extracted core |
+| rail at pg release, 10 us dropout (pg_release_dropout) | at least 1.2 V | 1.292 V | 1.349 V | 1.229 V | extracted core |
+| rail at pg reassertion after the dropout (pg_reassert_dropout) | at least 1.25 V | 1.889 V | 1.936 V | 1.830 V | extracted core |
 | reference start-up, 20 mismatch samples at ss (ref_startup_mc) | at most 1.25 V | | 1.125 V | | schematic |
-| rail dip as pg asserts (pg_dip_m10dbm) | at most 50 mV | 2.94 mV | 3.23 mV | 2.91 mV | extracted core |
-| model against transistors, -10 dBm, 50 kohm (model_err_50k) | at most 10 % | 0.16 % | 0.57 % | 0.86 % | model against extracted core |
+| rail dip as pg asserts (pg_dip_m10dbm) | at most 50 mV | 2.14 mV | 2.40 mV | 2.19 mV | extracted core |
+| model against transistors, -10 dBm, 50 kohm (model_err_50k) | at most 10 % | 0.005 % | 0.48 % | no figure, open | model against extracted core |
 | model against transistors, -20 dBm, 1 Mohm (model_err_m20dbm) | at most 10 % | 5.42 % | 7.07 % | 2.86 % | model against extracted core |
-| model's rail, -10 dBm, 1 Mohm (model_rail_m10dbm) | at least 1.8 V | 2.532 V | 2.759 V | 2.309 V | model |
-| model's sensitivity for 1.8 V into 1 Mohm (model_sensitivity) | at most -10 dBm | -12.78 dBm | -13.14 dBm | -13.00 dBm | model |
+| model's rail, -10 dBm, 1 Mohm (model_rail_m10dbm) | at least 1.8 V | 2.549 V | 2.732 V | 2.293 V | model |
+| model's sensitivity for 1.8 V into 1 Mohm (model_sensitivity) | at most -10 dBm | -12.85 dBm | -12.39 dBm | -13.47 dBm | model |
 
 ![Rail and pg at -10 dBm, tt](plots/charge_tt.png)
 
@@ -162,45 +162,69 @@ The regulator has an enable window of its own on the rail. It turns on when the 
 1.61 to 1.78 V and off when the rail falls to 1.49 to 1.60 V (ff to ss, both following vref), at
 least 150 mV above pg's release at every corner, so pg always releases on an unloaded rail. After
 the enable a soft start charges vout on a current limit of about 2.8 uA, taken from one finger of
-the pass device and compared with vref, and a timer lifts the limit about 100 to 200 us after the
-enable. While the regulator is off, a pull-down empties vout.
+the pass device and compared with vref, and a timer lifts the limit 120 to 290 us after the enable,
+latest at ss on a high rail. While the regulator is off, a pull-down empties vout.
 
-Hold the logic in reset until vout has passed 1.15 V and the limit has been lifted, which the
-benches model as a power-on reset that lets the logic draw its load 20 us after vout passes 1.15 V
-and at most 0.1 uA before. A load larger than the limit during the soft start holds vout low until
-the timer lifts the limit.
+Hold the logic in reset, drawing at most 0.1 uA, until 400 us after vout passes 1.08 V (1.2 V less
+10 %), and assert the reset again whenever vout falls below 1.08 V. The timer lifts the limit at
+most 272 us after vout passes 1.08 V (ss, rail held at 3.3 V, nothing on vout beyond its own
+20 pF). A detector at 1.15 V would never release at ff, where vout settles at 1.139 to 1.148 V.
+With this reset the -10 dBm Thevenin source of the regcycle bench carried 5 uA at tt, ss and ff,
+with and without 100 pF on vout, and 3.5 uA at ss, each on its first enable (vout 1.137 to
+1.243 V at 1.2 ms).
+
+A load larger than the limit before the lift, or a reset that does not assert again, can hold the
+regulator off for good: when the timer lifts the limit, the pass device empties the 10 pF rail into
+vout, the rail falls below the off level and pg's release, and the cycle repeats. Drawn from the
+start, 5 uA with 100 pF on vout did so from the -10 dBm Thevenin source at tt, ss and ff, and
+3.5 uA with nothing more on vout at ss (failing). The reset above avoids it.
+
+The regramp, regstatic and regcycle benches model a shorter reset: the logic takes its load 20 us
+after vout passes 1.15 V. At ss that comes before the lift, and 5 uA from the -10 dBm Thevenin source pulls vout down
+to 1.103 V (failing 1.122 V) until the limit lifts. At ff vout stays below 1.15 V, so the benches'
+logic never takes its 5 uA there, and the ff figures of reg_headroom, reg_vout_static and
+reg_supply_m10dbm are those of an unloaded vout. At -12 dBm the soft start alone cycles the
+regulator and vout stays below 0.13 V, so reg_cycle_pg and reg_cycle_count run with the logic in
+reset at every corner. The reg_supply_m10dbm figures are vout at the end of its run (mean of 1.1
+to 1.2 ms). The timer's and the reset's figures in this section, outside its table, are from runs
+of the regstatic and regcycle benches on 224486c, with the logic's load, reset and capacitance as
+each sentence states.
 
 When the input cannot carry the load, the rail falls to the off level, the regulator turns off and
 empties vout, the rail recovers to the on level and the regulator starts again. pg stays high
 through this cycling, because the off level lies above pg's release. Give the rail enough storage
 for the bursts that your logic draws: a burst of I for a time t from a rail settled at V needs
-C = I t / (V - Voff) beside what the pump supplies. At -10 dBm the rail settles at 2.3 V or more
+C = I t / (V - Voff) beside what the pump supplies. At -10 dBm the rail settles at 2.28 V or more
 and the highest off level is 1.60 V, so 5 uA for 100 us needs about 0.7 nF.
 
-The figures below are from `signoff sim signoff/alfrec.toml` runs of the regulator's benches
-(regstab, regramp, regstatic, regstep, regcycle, iqreg) at each corner on the committed regulator,
-schematic, with the reference, divider and comparator beside it. The rail is held or fed from a
-Thevenin source as each row names. iq_2v0_regulator, which runs the whole front end, is from the
-clean-clone CI run of 47c384e.
+The figures below are from the sign-off run of 224486c: the regulator's benches (regstab,
+regramp, regstatic, regstep, regcycle), schematic, with the reference, divider and comparator
+beside it, and iqreg, which runs the whole front end. The rail is held or fed from a Thevenin source
+as each row names. Marked unloaded are the ff figures whose 5 uA the benches' logic never drew.
 
 | row | limit | tt | ss | ff | margin |
 |---|---|---|---|---|---|
-| phase margin, 0 to 5 uA, 0 and 100 pF (reg_stability) | at least 45 deg | 51.9 deg | 49.5 deg | 48.1 deg | 3.1 deg |
+| phase margin, 0 to 5 uA, 0 and 100 pF (reg_stability) | at least 45 deg | 51.8 deg | 49.5 deg | 48.0 deg | 3.0 deg |
 | on level, rail rising (reg_enable) | at most 2.2 V | 1.693 V | 1.775 V | 1.609 V | 0.425 V |
-| off level less pg's release (reg_off_margin) | at least 150 mV | 208.8 mV | 209.3 mV | 211.8 mV | 58.8 mV |
-| vout 20 mV above the off level, 5 uA (reg_headroom) | at least 1.122 V | 1.185 V | 1.237 V | 1.133 V | 11 mV |
-| static vout, 0 and 5 uA, rail 2.3 and 3.3 V (reg_vout_static) | 1.122 to 1.278 V | 1.191 to 1.200 V | 1.242 to 1.251 V | 1.139 to 1.148 V | 17 mV |
-| droop, 0.5 to 5 uA in 100 ns (reg_droop) | at most 40 mV | 34.2 mV | 30.0 mV | 39.8 mV | 0.2 mV |
-| overshoot, 5 to 0.5 uA (reg_overshoot) | at most 40 mV | 24.4 mV | 22.3 mV | 26.3 mV | 13.7 mV |
-| vout, rail 2.0 to 3.2 V in 50 ns (reg_line_step) | at most 1.32 V | 1.206 V | 1.263 V | 1.147 V | 57 mV |
-| soft start on 130 pF (reg_soft_time) | at most 60 us | 53.7 us | 59.0 us | 48.9 us | 1.0 us |
+| off level less pg's release (reg_off_margin) | at least 150 mV | 208.4 mV | 208.7 mV | 211.7 mV | 58.4 mV |
+| vout 20 mV above the off level, 5 uA (reg_headroom) | at least 1.122 V | 1.185 V | 1.237 V | 1.133 V, unloaded | 63 mV at tt |
+| static vout, 0 and 5 uA, rail 2.3 and 3.3 V (reg_vout_static) | 1.122 to 1.278 V | 1.191 to 1.200 V | 1.242 to 1.251 V | 1.139 to 1.148 V, unloaded at 5 uA | 17 mV |
+| droop, 0.5 to 5 uA in 100 ns, rail held at 2.0 V, 100 pF (reg_droop) | at most 40 mV | 34.2 mV | 30.0 mV | 39.8 mV | 0.2 mV |
+| overshoot, back to 0.5 uA after 30 us (reg_overshoot) | at most 40 mV | 24.4 mV | 22.3 mV | 26.3 mV | 13.7 mV |
+| vout, rail 2.0 to 3.2 V in 50 ns (reg_line_step) | at most 1.32 V | 1.207 V | 1.264 V | 1.150 V | 56 mV |
+| soft start on 130 pF (reg_soft_time) | at most 60 us | 53.7 us | 58.9 us | 48.8 us | 1.1 us |
 | highest vout in the soft start (reg_soft_peak) | at most 1.32 V | 1.216 V | 1.251 V | 1.175 V | 69 mV |
 | current from the rail over 1 us in the soft start (reg_soft_current) | at most 3 uA | 3.48 uA | 3.30 uA | 3.71 uA | -0.71 uA, unmet |
 | vout below 0.1 V after the turn-off (reg_off_time) | at most 10 us | 7.8 us | 9.0 us | 7.3 us | 1.0 us |
-| pg through the cycling, -12 dBm Thevenin, 5 uA (reg_cycle_pg) | at least 1.0 V | 1.51 V | 1.57 V | 1.46 V | 0.46 V |
-| third enable in the same run (reg_cycle_count) | at most 1.2 ms | 0.036 ms | 0.048 ms | 0.029 ms | 1.15 ms |
-| vout, -10 dBm Thevenin, 5 uA (reg_supply_m10dbm) | 1.122 to 1.278 V | 1.190 V | 1.241 V | 1.144 V | 22 mV |
+| pg through the cycling, -12 dBm Thevenin (reg_cycle_pg) | at least 1.0 V | 1.51 V | 1.57 V | 1.46 V | 0.46 V |
+| third enable in the same run (reg_cycle_count) | at most 1.2 ms | 0.036 ms | 0.049 ms | 0.029 ms | 1.15 ms |
+| vout at the end, -10 dBm Thevenin, 5 uA (reg_supply_m10dbm) | 1.122 to 1.278 V | 1.190 V | 1.241 V | 1.144 V, unloaded | 37 mV at ss |
 | front end at 2.0 V with the regulator on (iq_2v0_regulator) | at most 700 nA | 691.4 nA | | | 8.6 nA |
+
+The droop and overshoot rows hold the rail at 2.0 V, with 100 pF on vout and 5 uA for 30 us. A
+longer load, or a rail fed by the multiplier, gives a larger overshoot: at ff, 28.7 mV after 100 us
+of 5 uA, and 34.4 mV with the rail fed from the -10 dBm Thevenin source, whose droop is 42.9 mV
+(failing; regstep bench on 224486c with the load or the source changed).
 
 The soft start's current is missed and stays on the open items after its recorded attempts
 (Alfrec design notes, Regulated output). A limit on vref over a precision poly resistor moves by
@@ -311,8 +335,8 @@ least -12 dBm of available power for a reliable pg at the slow corner.
 |---|---|---|---|
 | pce_m10dbm | at least 15 % | 11.65 % at tt in the run of 998f22e (11.96 % in the fourth recorded attempt) | unmet after four recorded attempts |
 | reg_soft_current | at most 3 uA | 3.71 uA at ff (regstatic, schematic) | unmet after four recorded attempts |
-| rail_m14dbm (stretch) | at least 1.8 V | 1.058 V at ss | missed, gates nothing |
-| pce_m8dbm (stretch) | at least 25 % | 16.40 % at tt | missed, gates nothing |
+| rail_m14dbm (stretch) | at least 1.8 V | no figure at ss, where the rail reads 1.040 V at 36 us and still rises (run of 224486c) | missed, gates nothing |
+| pce_m8dbm (stretch) | at least 25 % | 16.32 % at tt (run of 224486c) | missed, gates nothing |
 
 ## Layout
 
