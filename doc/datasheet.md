@@ -79,7 +79,8 @@ and 1.78 V and is not off there.
 The rail's figures hold with nothing on vout beyond its own 20 pF. A capacitor on vout delays the
 rail's settling, because the soft start draws its limit from the rail until vout is charged: with
 100 pF at tt and -10 dBm, vout is at 0.51 V at 30 us and the rail waits at 2.456 V against its
-2.534 V, so it settles beyond 30 us (failing; charge bench with 100 pF added on vout, on 224486c).
+2.534 V, so it settles beyond 30 us (failing; charge bench with 100 pF added on vout, extracted
+core, on 224486c).
 
 ### External components
 
@@ -187,8 +188,8 @@ reg_supply_m10dbm are those of an unloaded vout. At -12 dBm the soft start alone
 regulator and vout stays below 0.13 V, so reg_cycle_pg and reg_cycle_count run with the logic in
 reset at every corner. The reg_supply_m10dbm figures are vout at the end of its run (mean of 1.1
 to 1.2 ms). The timer's and the reset's figures in this section, outside its table, are from runs
-of the regstatic and regcycle benches on 224486c, with the logic's load, reset and capacitance as
-each sentence states.
+of the regstatic and regcycle benches on 224486c, schematic, with the logic's load, reset and
+capacitance as each sentence states.
 
 When the input cannot carry the load, the rail falls to the off level, the regulator turns off and
 empties vout, the rail recovers to the on level and the regulator starts again. pg stays high
@@ -224,7 +225,7 @@ as each row names. Marked unloaded are the ff figures whose 5 uA the benches' lo
 The droop and overshoot rows hold the rail at 2.0 V, with 100 pF on vout and 5 uA for 30 us. A
 longer load, or a rail fed by the multiplier, gives a larger overshoot: at ff, 28.7 mV after 100 us
 of 5 uA, and 34.4 mV with the rail fed from the -10 dBm Thevenin source, whose droop is 42.9 mV
-(failing; regstep bench on 224486c with the load or the source changed).
+(failing; regstep bench, schematic, on 224486c with the load or the source changed).
 
 The soft start's current is missed and stays on the open items after its recorded attempts
 (Alfrec design notes, Regulated output). A limit on vref over a precision poly resistor moves by
