@@ -74,9 +74,9 @@ The project's own rows in the same run:
 
 The regulator's rows below are from the same run (regstab, regramp, regstatic, regstep, regcycle
 and iqreg, with the reference, divider and comparator beside the regulator). In regramp, regstatic
-and regcycle the logic takes its 5 uA 20 us after vout passes 1.15 V. At ff vout settles below 1.15 V, so the rows
-marked unloaded ran without the 5 uA there, and at -12 dBm the logic stays in reset at every corner
-(Alfrec datasheet, Regulated output).
+and regcycle the logic takes its 5 uA 20 us after vout passes 1.15 V. At ff vout settles below
+1.15 V, so the rows marked unloaded ran without the 5 uA there, and at -12 dBm the logic stays in
+reset at every corner (Alfrec datasheet, Regulated output).
 
 | row | limit | figure | worst corner | status |
 |---|---|---|---|---|

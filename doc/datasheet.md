@@ -181,14 +181,14 @@ start, 5 uA with 100 pF on vout did so from the -10 dBm Thevenin source at tt, s
 3.5 uA with nothing more on vout at ss (failing). The reset above avoids it.
 
 The regramp, regstatic and regcycle benches model a shorter reset: the logic takes its load 20 us
-after vout passes 1.15 V. At ss that comes before the lift, and 5 uA from the -10 dBm Thevenin source pulls vout down
-to 1.103 V (failing 1.122 V) until the limit lifts. At ff vout stays below 1.15 V, so the benches'
-logic never takes its 5 uA there, and the ff figures of reg_headroom, reg_vout_static and
-reg_supply_m10dbm are those of an unloaded vout. At -12 dBm the soft start alone cycles the
-regulator and vout stays below 0.13 V, so reg_cycle_pg and reg_cycle_count run with the logic in
-reset at every corner. The reg_supply_m10dbm figures are vout at the end of its run (mean of 1.1
-to 1.2 ms). The timer's and the reset's figures in this section, outside its table, are from runs
-of the regstatic and regcycle benches on 224486c, schematic, with the logic's load, reset and
+after vout passes 1.15 V. At ss that comes before the lift, and 5 uA from the -10 dBm Thevenin
+source pulls vout down to 1.103 V (failing 1.122 V) until the limit lifts. At ff vout stays below
+1.15 V, so the benches' logic never takes its 5 uA there, and the ff figures of reg_headroom,
+reg_vout_static and reg_supply_m10dbm are those of an unloaded vout. At -12 dBm the soft start alone
+cycles the regulator and vout stays below 0.13 V, so reg_cycle_pg and reg_cycle_count run with the
+logic in reset at every corner. The reg_supply_m10dbm figures are vout at the end of its run (mean
+of 1.1 to 1.2 ms). The timer's and the reset's figures in this section, outside its table, are from
+runs of the regstatic and regcycle benches on 224486c, schematic, with the logic's load, reset and
 capacitance as each sentence states.
 
 When the input cannot carry the load, the rail falls to the off level, the regulator turns off and
